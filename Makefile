@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+CELLS := detector amplifier comparator trim_dac bias_mirrors
+BUILD := build
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist receiver logic test check decode clean
+
+all: netlist logic
+
+# NETLISTS
+netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc tcl/rfmos.tcl tcl/rf_devices.tcl
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/xschem/$*.log; echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+receiver: tcl/receiver.spice
+
+tcl/receiver.spice: tcl/receiver.tcl tcl/rfmos.tcl tcl/rf_devices.tcl
+	tclsh tcl/receiver.tcl > $@.tmp && mv $@.tmp $@
+
+# LOGIC
+logic: $(BUILD)/rtl/calibration.vvp
+
+$(BUILD)/rtl/calibration.vvp: rtl/calibration.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# TESTS
+test: netlist logic
+	tclsh tests/rfmos.test
+	tclsh tests/measure.test
+
+# Committed generated files must equal what their generators write now.
+check: test
+	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
+	signoff run signoff/tidewake.toml
+
+# MAIN JOB
+decode: netlist logic
+	signoff sim signoff/tidewake.toml decode --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,52 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1. After a "1", the detector's diode load releases at its slow quiescent pole, so the middle bit of 101 reads 1 at 1.5 us, worst at 70 C with capacitors high.
+     - serious
+     - Detector quiescent pole of 500 kHz or more, amplifier bandwidth of 1 MHz or more, carrier-off rule of 0.75 mV at the input within 1.5 us.
+     - decode bench at both clock phases (nearest sample 1.55 us and 2.45 us into the bit); the hot crossing outside CI is listed in signoff/pending.
+   * - R2. A plain pseudo-resistor moves 35 to 66 times over the corners, breaking start-up at ss_cold and the high-pass corner at ff_hot.
+     - serious
+     - The feedback element's gate is driven from a replica carrying a picoampere current divided from the reference, so its conductance follows Ut only.
+     - stability bench prints highpass_hz at every corner; startup row at every corner.
+   * - R3. A single weak-inversion inverter has an open-loop gain of 50 to 200, so the closed-loop gain is 14 to 18 and the trimmed threshold leaves its window at ss_cold.
+     - serious
+     - Open-loop gain of 300 or more, margin set from the simulated gain, the replica's output resistance counted in the LSB.
+     - stability bench prints closed_loop_gain at every corner; threshold row over 20 samples at tt and ss_cold.
+   * - R4. The threshold's sign was reversed at the amplifier input, so an upward step never flips the comparator.
+     - moderate
+     - The threshold is the smallest downward step at amp_in that flips the comparator.
+     - threshold bench (its staircase starts with upward steps, which must not flip); tests/measure.test cases threshold-wrong-sign and threshold-below.
+   * - R5. A match centred on an assumed 20 fF misses when the real input is 15 or 25 fF.
+     - moderate
+     - L and Cs are computed by tcl/match.tcl from the detector's simulated input admittance at typical, then frozen.
+     - s11 bench prints s11_db and cin_ff at every corner.
+   * - R6. The split load's diode share k is a small difference of two unrelated currents and spreads widely over mismatch.
+     - moderate
+     - The detector input is cascoded so its drain sits near the replica's; a servo is not built yet.
+     - decode over 20 mismatch samples at tt, listed in signoff/pending until run.
+   * - R7. A flip code of 22 plus the margin of 10 wraps to 0 and every sample reads 1.
+     - moderate
+     - The sum is clamped at 31 and saturated is asserted for a flip code of 0 or above 21.
+     - rtl/calibration.sv; the RTL bench with flip codes 0, 21, 22 and 31 is listed in signoff/pending.
+   * - R8. The even-finger rule gave the drain every inner strip.
+     - moderate
+     - For an even count the drain takes nf/2 inner strips and the source both outer strips and nf/2 - 1 inner ones.
+     - tests/rfmos.test, at 1, 3, 4 and 5 fingers with source and drain swapped.
+   * - R9. CPU time adds up to 95 to 120 minutes.
+     - moderate
+     - Corners and samples run in parallel in signoff, each threshold sample does its calibration and step search in one ngspice session.
+     - wall time printed at the end of .ci/run.

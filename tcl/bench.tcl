@@ -1,0 +1,83 @@
+# Shared steps of the command testbenches: decks built on the sign-off header, ngspice runs
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return -code error "$name is not set; run this testbench through signoff"
+    }
+    return $::env($name)
+}
+
+# DECK TEXT
+proc bench::models {} {
+    return [list ".include \"[bench::setting SIGNOFF_HEADER]\"" ".include \"[bench::setting SIGNOFF_NETLIST]\""]
+}
+
+proc bench::project_path {path} {
+    variable root
+    if {[file pathtype $path] eq "relative"} {
+        return [file join $root $path]
+    }
+    return $path
+}
+
+# The body of a plain deck of the project: no title, no kit models, no .end, and
+# project paths made absolute so that the deck runs from any folder.
+proc bench::deck_body {path} {
+    variable root
+    set channel [open [bench::project_path $path]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.lib\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.inc\w*\s+"?([^"\s]+)"?\s*$} $line -> file]} {
+            set line ".include \"[bench::project_path $file]\""
+        }
+        lappend body [string map [list {$ROOT} $root] $line]
+    }
+    return $body
+}
+
+proc bench::static_code {code level} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        return -code error "trim code must be an integer from 0 to 31: '$code'"
+    }
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set value [expr {($code >> $bit) & 1}]
+        lappend lines "vtrim$bit trim_source$bit 0 \{$level * $value\}" "rtrim$bit trim_source$bit trim$bit 1k"
+    }
+    return $lines
+}
+
+# NGSPICE
+proc bench::run {name lines} {
+    set folder [bench::setting SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel [join [list "* tidewake $name" {*}$lines .end] \n]
+    close $channel
+    # BSIM4 writes its warnings file into the working folder, so run from the run folder.
+    cd $folder
+    if {[catch {exec ngspice -b $deck -o $log 2>@1} message]} {
+        return -code error "ngspice failed on $deck: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {error:} {Timestep too small} {simulation\(s\) aborted} {no such vector}} {
+        if {[regexp -nocase -- $pattern $text found]} {
+            return -code error "ngspice reported '$found' in $log"
+        }
+    }
+    if {![regexp {Doing analysis at TEMP} $text]} {
+        return -code error "ngspice ran no analysis in $log"
+    }
+    return $text
+}

@@ -1,0 +1,121 @@
+# Judging of comparator samples for the decode and threshold testbenches
+namespace eval measure {}
+
+proc measure::number {value what} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        return -code error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# NGSPICE OUTPUT
+# Every name must be printed exactly once as "name = number". A failed .meas
+# keeps its old value in ngspice, so a "failed" line for the name is an error too.
+proc measure::read_values {text names} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {$name in $names} {
+                if {[dict exists $values $name]} {
+                    return -code error "$name is printed twice"
+                }
+                dict set values $name [measure::number $value $name]
+            }
+        }
+        if {[regexp -nocase {^\s*(?:error:\s*measure\s+|\.?meas\S*\s+\S+\s+)(\S+).*failed} $line -> name]} {
+            if {[string tolower $name] in $names} {
+                return -code error "the measure $name failed"
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            return -code error "$name was not printed"
+        }
+    }
+    return $values
+}
+
+# BITS FROM LEVELS
+proc measure::bits {levels supply} {
+    measure::number $supply supply
+    if {$supply <= 0} {
+        return -code error "supply must be positive: $supply"
+    }
+    if {[llength $levels] == 0} {
+        return -code error "no levels to judge"
+    }
+    set bits {}
+    foreach level $levels {
+        measure::number $level level
+        lappend bits [expr {$level > 0.5 * $supply ? 1 : 0}]
+    }
+    return $bits
+}
+
+proc measure::bit_errors {decoded expected} {
+    if {[llength $decoded] != [llength $expected] || [llength $expected] == 0} {
+        return -code error "decoded [llength $decoded] bits against [llength $expected] expected"
+    }
+    set errors 0
+    foreach got $decoded want $expected {
+        if {$got ni {0 1} || $want ni {0 1}} {
+            return -code error "a bit is neither 0 nor 1: '$got' against '$want'"
+        }
+        incr errors [expr {$got != $want}]
+    }
+    return $errors
+}
+
+# SAMPLE TIMES
+# The clock edge nearest mid-bit lies offset into each bit; the lead before the
+# first bit is sampled at every edge that falls inside it.
+proc measure::sample_edges {lead bit_time bits offset period} {
+    foreach {value what} [list $lead lead $bit_time "bit time" $offset offset $period period] {
+        measure::number $value $what
+    }
+    if {$offset < 0 || $offset >= $bit_time || $period <= 0} {
+        return -code error "offset $offset must lie inside the bit and the period must be positive"
+    }
+    set edges {}
+    set first [expr {fmod($offset, $period)}]
+    for {set edge $first} {$edge < $lead - 1e-12} {set edge [expr {$edge + $period}]} {
+        lappend edges [list lead [expr {$edge}]]
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend edges [list bit [expr {$lead + $bit * $bit_time + $offset}]]
+    }
+    return $edges
+}
+
+# THRESHOLD FROM A STAIRCASE
+# Steps are tried in rising order; the threshold is the smallest step from which
+# every larger step flips the comparator.
+proc measure::threshold {steps decisions} {
+    if {[llength $steps] != [llength $decisions] || [llength $steps] < 2} {
+        return -code error "[llength $steps] steps against [llength $decisions] decisions"
+    }
+    set previous {}
+    foreach step $steps decision $decisions {
+        measure::number $step step
+        if {$decision ni {0 1}} {
+            return -code error "a decision is neither 0 nor 1: '$decision'"
+        }
+        if {$previous ne {} && $step <= $previous} {
+            return -code error "steps must rise: $step after $previous"
+        }
+        set previous $step
+    }
+    if {[lindex $decisions end] != 1} {
+        return -code error "no step up to [lindex $steps end] flips the comparator"
+    }
+    if {[lindex $decisions 0] != 0} {
+        return -code error "the smallest step [lindex $steps 0] already flips the comparator"
+    }
+    set index [llength $decisions]
+    while {$index > 0 && [lindex $decisions [expr {$index - 1}]] == 1} {
+        incr index -1
+    }
+    return [lindex $steps $index]
+}
