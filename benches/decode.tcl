@@ -39,7 +39,7 @@ set stop $time
 # TWO CLOCK PHASES
 # The sample nearest mid-bit lies 1.55 us or 2.45 us into the bit, the two ends
 # of the range that a free-running clock allows.
-set total 0
+set runs {}
 foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
     set edges [measure::sample_edges $lead $bit_time [llength $pattern] $offset $period]
     set expected {}
@@ -79,8 +79,13 @@ foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
         ".save v(data)" \
         [format ".tran 0.1n %.6g 0 50p" $stop] \
         {*}$measures
-    set text [bench::run decode_$phase $lines]
+    lappend runs $phase [bench::start decode_$phase $lines] $names $expected
+}
 
+# JUDGING
+set total 0
+foreach {phase run names expected} $runs {
+    set text [bench::finish $run]
     set values [measure::read_values $text $names]
     set levels {}
     foreach name $names {

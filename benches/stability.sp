@@ -7,11 +7,10 @@
 .param vdd=1.8 vdig=1.8
 
 * SUPPLIES
-* Each block has its own source so that its current can be read.
+* The amplifier and the mirrors have sources of their own so that their currents can be read.
 vamp vdd_amp 0 {vdd}
 vbias vdd_bias 0 {vdd}
-vdac vdd_dac 0 {vdd}
-vcmp vdd_cmp 0 {vdd}
+vrest vdd_rest 0 {vdd}
 iref vdd_bias iref 20n
 
 * DETECTOR OUTPUT
@@ -35,12 +34,12 @@ rtrim0 trim0 0 1k
 xbias iref ibias_det ibias_main ibias_replica ibias_feedback_bias ibias_dac vdd_bias 0 bias_mirrors
 vfeedback ibias_feedback ibias_feedback_bias 0
 xamp amp_in amp_out ref ibias_main ibias_replica ibias_feedback vdd_amp 0 amplifier
-xdac trim4 trim3 trim2 trim1 trim0 ibias_dac ref ref_in vdd_dac 0 trim_dac
-xcmp amp_out ref_in clk data vdd_cmp 0 comparator
+xdac trim4 trim3 trim2 trim1 trim0 ibias_dac ref ref_in vdd_rest 0 trim_dac
+xcmp amp_out ref_in clk data vdd_rest 0 comparator
 cdata data 0 5f
 
 * The detector's diode load stands on ibias_det.
-xdetload ibias_det ibias_det vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdetload ibias_det ibias_det vdd_rest vdd_rest sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE LOADS
 * As at the receiver level.
@@ -60,7 +59,7 @@ iinject 0 amp_out dc 0 ac 0
 
 .control
 set num_threads=1
-save amp_out amp_in ref xamp.gn vamp#branch vbias#branch vdac#branch vcmp#branch vfeedback#branch
+save amp_out amp_in ref xamp.gn vamp#branch vbias#branch vfeedback#branch
 
 * OPERATING POINT
 op
@@ -69,13 +68,9 @@ let reference_level = v(ref)
 if output_level < 0.25 or output_level > 0.9
   echo "Error: amp_out sits at $&output_level V, outside its working range"
 end
-print output_level reference_level
 let amplifier_na = -i(vamp) * 1e9
 let bias_na = -i(vbias) * 1e9
-let dac_na = -i(vdac) * 1e9
-let comparator_na = -i(vcmp) * 1e9
 let feedback_pa = i(vfeedback) * 1e12
-print amplifier_na bias_na dac_na comparator_na feedback_pa
 
 * LOOP GAIN
 * The whole loop runs through the NMOS gate gn: the feedback capacitor, the
@@ -95,28 +90,28 @@ let fraction = v(xamp.gn) / v(amp_out)
 let loop = -ac1.forward * fraction
 let loop_magnitude = mag(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac crossing when loop_magnitude=1 fall=last
-meas ac crossing_phase find loop_phase at=crossing
-let phase_margin_deg = 180 + crossing_phase
-let crossing_hz = crossing
+meas ac unity when loop_magnitude=1 fall=last
+meas ac unity_phase find loop_phase at=unity
+let margin = 180 + unity_phase
 
 * CLOSED-LOOP RESPONSE
 setplot ac1
 let gain = mag(transfer)
 let open_gain = mag(forward)
-meas ac closed_loop_gain find gain at=100k
-meas ac open_loop_gain find open_gain at=10k
-meas ac peak_gain max gain
-let corner_gain = peak_gain / sqrt(2)
-meas ac bandwidth_hz when gain=corner_gain fall=last
-meas ac highpass_hz when gain=corner_gain rise=1
+meas ac gain_mid find gain at=100k
+meas ac forward_mid find open_gain at=10k
+meas ac gain_peak max gain
+let gain_corner = gain_peak / sqrt(2)
+meas ac upper_corner when gain=gain_corner fall=last
+meas ac lower_corner when gain=gain_corner rise=1
 
-echo "phase_margin_deg = $&ac2.phase_margin_deg"
-echo "crossing_hz = $&ac2.crossing_hz"
-echo "closed_loop_gain = $&closed_loop_gain"
-echo "open_loop_gain = $&open_loop_gain"
-echo "bandwidth_hz = $&bandwidth_hz"
-echo "highpass_hz = $&highpass_hz"
+* FIGURES
+echo "phase_margin_deg = $&ac2.margin"
+echo "crossing_hz = $&ac2.unity"
+echo "closed_loop_gain = $&gain_mid"
+echo "open_loop_gain = $&forward_mid"
+echo "bandwidth_hz = $&upper_corner"
+echo "highpass_hz = $&lower_corner"
 echo "output_level_v = $&op1.output_level"
 echo "reference_level_v = $&op1.reference_level"
 echo "amplifier_current_na = $&op1.amplifier_na"

@@ -56,16 +56,25 @@ proc bench::static_code {code level} {
 }
 
 # NGSPICE
-proc bench::run {name lines} {
+# A run is started as a pipe, so that two runs of one testbench can proceed in
+# parallel, one thread each, and is finished by closing the pipe.
+proc bench::start {name lines} {
     set folder [bench::setting SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel [join [list "* tidewake $name" {*}$lines .end] \n]
     close $channel
+
     # BSIM4 writes its warnings file into the working folder, so run from the run folder.
     cd $folder
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} message]} {
+    return [list [open "|ngspice -b [list $deck] -o [list $log] 2>@1" r] $deck $log]
+}
+
+proc bench::finish {run} {
+    lassign $run pipe deck log
+    read $pipe
+    if {[catch {close $pipe} message]} {
         return -code error "ngspice failed on $deck: $message"
     }
     set channel [open $log]
@@ -80,4 +89,8 @@ proc bench::run {name lines} {
         return -code error "ngspice ran no analysis in $log"
     }
     return $text
+}
+
+proc bench::run {name lines} {
+    return [bench::finish [bench::start $name $lines]]
 }
