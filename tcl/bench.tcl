@@ -23,24 +23,42 @@ proc bench::project_path {path} {
     return $path
 }
 
-# The body of a plain deck of the project: no title, no kit models, no .end, and
-# project paths made absolute so that the deck runs from any folder.
+# The body of a plain deck of the project: no title, no kit models, no .end,
+# and the project's own includes read in, so that the deck runs from any folder.
 proc bench::deck_body {path} {
-    variable root
     set channel [open [bench::project_path $path]]
     set lines [split [read $channel] \n]
     close $channel
+    return [bench::inline [lrange $lines 1 end]]
+}
+
+proc bench::inline {lines} {
     set body {}
-    foreach line [lrange $lines 1 end] {
+    foreach line $lines {
         if {[regexp -nocase {^\s*\.lib\s} $line] || [regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         }
         if {[regexp -nocase {^\s*\.inc\w*\s+"?([^"\s]+)"?\s*$} $line -> file]} {
-            set line ".include \"[bench::project_path $file]\""
+            set channel [open [bench::project_path $file]]
+            lappend body {*}[bench::inline [split [read $channel] \n]]
+            close $channel
+            continue
         }
-        lappend body [string map [list {$ROOT} $root] $line]
+        lappend body [bench::cosim_path $line]
     }
     return $body
+}
+
+# ngspice lowers the case of a d_cosim path, so the logic's build is linked into
+# the run folder and named there relative to it.
+proc bench::cosim_path {line} {
+    if {![regexp {^(.*sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(".*)$} $line -> head file tail]} {
+        return $line
+    }
+    set link [file join [bench::setting SIGNOFF_DIR] [file tail $file]]
+    file delete $link
+    file link -symbolic $link [bench::project_path $file]
+    return "$head./[file tail $file]$tail"
 }
 
 proc bench::static_code {code level} {
