@@ -3,9 +3,13 @@ CELLS := detector amplifier comparator trim_dac bias_mirrors
 BUILD := build
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist receiver logic test check decode clean
+.PHONY: all schematics netlist receiver logic test check decode clean
 
 all: netlist logic
+
+# SCHEMATICS
+schematics:
+	for cell in $(CELLS); do python3 -B xschem/generate/$$cell.py || exit 1; done
 
 # NETLISTS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -34,6 +38,9 @@ test: netlist logic
 
 # Committed generated files must equal what their generators write now.
 check: test
+	@tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && for cell in $(CELLS); do \
+	  python3 -B xschem/generate/$$cell.py $$tmp && diff -u xschem/$$cell.sch $$tmp/$$cell.sch \
+	  || { echo "xschem/$$cell.sch is not what xschem/generate/$$cell.py writes"; exit 1; }; done
 	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
 	signoff run signoff/tidewake.toml
 
