@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 CELLS := detector amplifier comparator trim_dac bias_mirrors
 BUILD := build
+# The decode and threshold testbenches run two ngspice sessions each.
+JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all schematics netlist receiver logic test check decode clean
@@ -42,11 +44,14 @@ check: test
 	  python3 -B xschem/generate/$$cell.py $$tmp && diff -u xschem/$$cell.sch $$tmp/$$cell.sch \
 	  || { echo "xschem/$$cell.sch is not what xschem/generate/$$cell.py writes"; exit 1; }; done
 	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
-	signoff run signoff/tidewake.toml
+	@tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && tclsh tcl/match.tcl $$tmp/rf_match.inc && diff -u benches/rf_match.inc $$tmp/rf_match.inc \
+	  || { echo "benches/rf_match.inc is not what tcl/match.tcl writes"; exit 1; }
+	signoff run -j $(JOBS) signoff/tidewake.toml
 
 # MAIN JOB
 decode: netlist logic
 	signoff sim signoff/tidewake.toml decode --corner tt
+	@cat $(BUILD)/signoff/tidewake.sim.decode/spec/decode/tt/command.log
 
 clean:
 	rm -rf $(BUILD)

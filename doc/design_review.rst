@@ -50,3 +50,29 @@ First review
      - moderate
      - Corners and samples run in parallel in signoff, each threshold sample does its calibration and step search in one ngspice session.
      - wall time printed at the end of .ci/run.
+
+Second reading
+--------------
+
+A later reading of the plan raised three cases. Each was run on the first receiver at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. A replica whose output resistance differs during calibration from its settled value gives an LSB that changes after calibration, so the trimmed threshold drifts out of its window.
+     - serious
+     - The replica inverter's gate is tied straight to its output with no capacitor, so its resistance is 1/gm at every frequency. The trim DAC steers a constant current into ref, so ref does not move with the code. The threshold is judged at the calibrated code in the record that calibrated it. One code moves it by 0.30 mV at the input (threshold bench at tt without mismatch: 2.70 mV at code 21 and 2.40 mV at code 20).
+     - threshold bench over 20 samples at tt and ss_cold.
+   * - 2. A matched replica cannot hold the detector's diode share k over mismatch, and no bench applies mismatch to the detector's signal, so the 0 in 101 can read 1 at -3 sigma.
+     - serious
+     - Still open. The input device is cascoded so that its drain sits at the replica's voltage, which removes the DIBL part, but the mismatch of a 0.54 um^2 replica against the 1.26 um^2 input still moves k by about 40% at one sigma by estimate. A servo slower than the data is the fix on the list.
+     - decode over 20 mismatch samples at tt, listed in signoff/pending (mismatch_decode) until run.
+   * - 3. At power-up det_out falls by a PMOS gate-source voltage, Cin couples it onto the amplifier's gates and the output sits at a rail while the pseudo-resistor recharges Cin + Cf, so start-up takes milliseconds and a bench that watches only the comparator input difference can call it settled.
+     - serious
+     - Seen: amp_out was still 0.13 V from its operating point 2 ms after the supply ramp. A start-up timer inside the amplifier (about 1 nA into a 530 fF MIM) holds each gate to its bias until it releases by itself after about 190 us at tt, and the start-up bench requires amp_out, ref and the comparator input difference each to settle within 2 mV of its own operating point.
+     - startup bench at every corner.

@@ -14,6 +14,23 @@ Each entry is a failure met while the first receiver was built, with its cause a
 - **Kickback offset of about 10 codes.** Both inputs receive the same common-mode kick (about 0.4 fC) on unequal node capacitances, so the first calibration settled about 65 mV high. Fix: a 32 fF MIM on ref_in, sized to the estimated amp_out load, which brings the flip code within 1 LSB of the ideal.
 - **Rt 10% low.** res_xhigh_po gave 3.0 Mohm with no temperature set and 2.68 Mohm once .temp was given, and then it keeps no temperature coefficient in ngspice. Fix: L 406 um for 3.0 Mohm and an LSB of 6.0 mV at the comparator.
 
+## Bias mirrors and amplifier
+
+- **Mirror ratio by width.** Units of 2 um and 7.5 um fall in model bins whose thresholds differ by 7 mV, so a 75 nA output gave 91.7 nA. Fix: every mirror is built from repeated identical units.
+- **Picoampere leakage at ff_hot.** Low-threshold PMOS devices in the picoampere path leaked more than 20 pA and pushed the high-pass corner to 22.7 kHz. Fix: regular-threshold devices for every picoampere part.
+- **High-pass corner of 1.27 kHz at ss_cold.** The NMOS pseudo-resistor replica, fed from the PMOS bias node, had only 0.1 V of headroom. Fix: it is fed from copies of the pin diode referred to vdd.
+- **Gain of 37.** A large feedback element (W 1 um, L 16 um) with a floating gate coupled amp_out into gn. Fix: small elements of L 2 um.
+- **Open-loop gain of 88.** Filtering the NMOS cascode gate with a pseudo-resistor and a MIM left it floating at signal frequencies. Fix: the cascode gate is tied to ref.
+- **Closed-loop gain 8% high at ff_hot.** The loop gain at 100 kHz was only about 12 and the feedback element's coupling added a few percent. Fix: larger cascode ratios, raising the open-loop gain from 430 to about 700, and shorter elements.
+- **Timer device outside the model's range.** A 40 um long device has no model bin. Fix: two 20 um devices in series.
+
 ## Receiver
 
-- **Start-up beyond 2 ms.** As the detector bias settles, det_out falls by a PMOS gate-source voltage. Cin couples that step onto the amplifier's gates and drives amp_out to the ground rail, and the loop stays open while the pseudo-resistor alone recharges Cin + Cf. amp_out was 15 mV at 0.5 ms, 0.12 V at 1 ms and 0.41 V at 2 ms against its operating point of 0.54 V (startup bench at tt).
+- **Start-up beyond 2 ms.** As the detector bias settles, det_out falls by a PMOS gate-source voltage. Cin couples that step onto the amplifier's gates and drives amp_out to the ground rail, and the loop stays open while the pseudo-resistor alone recharges Cin + Cf. amp_out was 15 mV at 0.5 ms, 0.12 V at 1 ms and 0.41 V at 2 ms against its operating point of 0.54 V (startup bench at tt). Fix: a timer inside the amplifier (about 1 nA into a 530 fF MIM) holds gn to amp_out and gp to its bias and releases by itself after about 190 us at tt and 290 us at ss_cold. A first, stronger pull-down moved the bias nodes by 0.2 V and released at 1.1 ms, so its current is limited to a few nA. Start-up now takes 406 us at tt and 643 us at ss_cold (signoff run of 2026-12-25).
+
+## Testbenches
+
+- **Calibration never ran in the command testbenches.** The d_cosim model names the logic as $ROOT/build/rtl/calibration.vvp. signoff replaces $ROOT in plain decks, but a command testbench that only included benches/cosim.inc passed the literal path, Icarus found no file and the logic held every output at 0 without an error. Fix: tcl/bench.tcl reads the project's includes into the deck and links the logic's build into the run folder.
+- **Threshold shifted by the staircase.** With every step downward, the amplifier's high-pass corner integrated the staircase, so the calibration after it found code 24 instead of 21. Fix: each step is followed by an opposite pulse of equal area.
+- **Second staircase off by 1.1 mV.** The large steps at the end of the first staircase left charge on gn, because the pseudo-resistor conducts unevenly on the two sides of a balanced pulse, so one code appeared to move the threshold by 1.1 mV instead of 0.3 mV. Fix: the trimmed and untrimmed staircases run as two sessions from the operating point.
+- **Start-up testbench read no operating point.** Vectors made after `op` are not reachable by name once `tran` has made a new plot. Fix: the operating-point values are kept as control variables.
