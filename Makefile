@@ -5,7 +5,7 @@ BUILD := build
 JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlist receiver logic test check decode clean
+.PHONY: all schematics netlist receiver logic test check decode mismatch-decode clean
 
 all: netlist logic
 
@@ -52,6 +52,11 @@ check: test
 decode: netlist logic
 	signoff sim signoff/tidewake.toml decode --corner tt
 	@cat $(BUILD)/signoff/tidewake.sim.decode/spec/decode/tt/command.log
+
+# RECORDED SWEEPS
+# Longer than CI allows; the results are kept in doc/records/.
+mismatch-decode: netlist logic
+	tclsh benches/mismatch_decode.tcl 20 $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

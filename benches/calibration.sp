@@ -47,10 +47,10 @@ print code
 
 * A saturated search hides the flip code behind the clamp, so it is printed only when in range.
 if saturated_level < half
-  let flip_code = code - 10
+  let flip_code = code - 11
   print flip_code
 else
-  echo "saturated: flip code outside 1 to 21"
+  echo "saturated: flip code outside 1 to 20"
 end
 .endc
 .end

@@ -13,14 +13,14 @@
 vdd vdd 0 {vdd}
 iref vdd iref 20n
 
-* CLOCK LOW, TRIM CODE 20
+* CLOCK LOW, NOMINAL TRIM CODE 21
 vclk clk_drive 0 0
 rclk clk_drive clk 1k
 vtrim4 trim4_drive 0 {vdd}
 vtrim3 trim3_drive 0 0
 vtrim2 trim2_drive 0 {vdd}
 vtrim1 trim1_drive 0 0
-vtrim0 trim0_drive 0 0
+vtrim0 trim0_drive 0 {vdd}
 rtrim4 trim4_drive trim4 1k
 rtrim3 trim3_drive trim3 1k
 rtrim2 trim2_drive trim2 1k

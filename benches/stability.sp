@@ -20,7 +20,7 @@ rdet det_source amp_in 500k
 cdet amp_in 0 0.1p
 
 * CLOCK AND TRIM
-* Clock held low, trim at code 20 (10100).
+* Clock held low, trim at the nominal code 21 (10101).
 vclock clock_source 0 0
 rclock clock_source clk 1k
 vtrim_high trim_high 0 {vdig}
@@ -28,7 +28,7 @@ rtrim4 trim_high trim4 1k
 rtrim3 trim3 0 1k
 rtrim2 trim_high trim2 1k
 rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+rtrim0 trim_high trim0 1k
 
 * BLOCKS
 xbias iref ibias_det ibias_main ibias_replica ibias_feedback_bias ibias_dac vdd_bias 0 bias_mirrors

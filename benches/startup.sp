@@ -11,14 +11,14 @@ iref vdd iref 20n
 
 * CLOCK AND TRIM
 * The clock is held low so that kickback does not mask the settling. Trim sits at
-* the nominal code 20 and follows the supply like the logic's outputs.
+* the nominal code 21 and follows the supply like the logic's outputs.
 vclock clock_source 0 0
 rclock clock_source clk 1k
 etrim4 trim4 0 vdd 0 1
 rtrim3 trim3 0 1k
 etrim2 trim2 0 vdd 0 1
 rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+etrim0 trim0 0 vdd 0 1
 
 * RECEIVER
 rport port 0 50

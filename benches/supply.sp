@@ -2,13 +2,13 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include tcl/receiver.spice
 .include benches/rf_match.inc
-.param vdd=1.8 vdig=1.8 code=20
+.param vdd=1.8 vdig=1.8
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 iref vdd iref 20n
 
-* CLOCK AND TRIM
+* CLOCK AND TRIM AT THE NOMINAL CODE 21
 vclock clock_source 0 pulse(0 {vdig} 0.5u 5n 5n 495n 1u)
 rclock clock_source clk 1k
 vtrim4 trim_source4 0 {vdig}
@@ -19,7 +19,7 @@ vtrim2 trim_source2 0 {vdig}
 rtrim2 trim_source2 trim2 1k
 vtrim1 trim_source1 0 0
 rtrim1 trim_source1 trim1 1k
-vtrim0 trim_source0 0 0
+vtrim0 trim_source0 0 {vdig}
 rtrim0 trim_source0 trim0 1k
 
 * RECEIVER

@@ -139,8 +139,8 @@ if {[dict get $trimmed done_level] < 0.5 * $vdd} {
     puts stderr "calibration was not done [expr {$calibration_time * 1e6}] us after start"
     exit 1
 }
-if {[code_of $untrimmed] != 20} {
-    puts stderr "the untrimmed run holds code [code_of $untrimmed], not the nominal 20"
+if {[code_of $untrimmed] != 21} {
+    puts stderr "the untrimmed run holds code [code_of $untrimmed], not the nominal 21"
     exit 1
 }
 puts "code = [code_of $trimmed]"

@@ -24,7 +24,7 @@ First review
      - stability bench prints highpass_hz at every corner; startup row at every corner.
    * - R3. A single weak-inversion inverter has an open-loop gain of 50 to 200, so the closed-loop gain is 14 to 18 and the trimmed threshold leaves its window at ss_cold.
      - serious
-     - Open-loop gain of 300 or more, margin set from the simulated gain, the replica's output resistance counted in the LSB.
+     - Open-loop gain of about 700 from self-cascoded halves, and a margin of 11 codes set from the threshold runs at tt and ss_cold, whose means sat at 2.57 mV and 2.92 mV with 10 codes in the first signoff run of 2026-12-25.
      - stability bench prints closed_loop_gain at every corner; threshold row over 20 samples at tt and ss_cold.
    * - R4. The threshold's sign was reversed at the amplifier input, so an upward step never flips the comparator.
      - moderate
@@ -40,8 +40,8 @@ First review
      - decode over 20 mismatch samples at tt, listed in signoff/pending until run.
    * - R7. A flip code of 22 plus the margin of 10 wraps to 0 and every sample reads 1.
      - moderate
-     - The sum is clamped at 31 and saturated is asserted for a flip code of 0 or above 21.
-     - rtl/calibration.sv; the RTL bench with flip codes 0, 21, 22 and 31 is listed in signoff/pending.
+     - The sum is clamped at 31 and saturated is asserted for a flip code of 0, or above 20 where the margin of 11 codes reaches the clamp.
+     - rtl/calibration.sv; the RTL bench with flip codes 0, 20, 21 and 31 is listed in signoff/pending.
    * - R8. The even-finger rule gave the drain every inner strip.
      - moderate
      - For an even count the drain takes nf/2 inner strips and the source both outer strips and nf/2 - 1 inner ones.

@@ -11,10 +11,10 @@ module calibration (
     output logic       saturated
 );
 
-    localparam logic [4:0] NOMINAL_CODE = 5'd20;
-    localparam logic [5:0] MARGIN       = 6'd10;
+    localparam logic [4:0] NOMINAL_CODE = 5'd21;  // nominal flip code 10 plus the margin
+    localparam logic [5:0] MARGIN       = 6'd11;  // centres tt and ss_cold on the 3.0 mV target
     localparam logic [5:0] CODE_MAX     = 6'd31;
-    localparam logic [4:0] FLIP_MAX     = 5'd21;
+    localparam logic [4:0] FLIP_MAX     = 5'd20;  // largest flip code that the margin does not clamp
 
     // The comparator decides on the rising edge. The first two samples after a
     // code change are dropped, so the three votes come from decisions taken two,
