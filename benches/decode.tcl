@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Wake pattern 101 at 250 kb/s and -45 dBm after a 2 us carrier-off lead, with
-# the trim code that the calibration logic finds at this corner.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl bench.tcl]

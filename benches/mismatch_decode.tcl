@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Decode testbench over mismatch samples at tt, outside CI:
-# tclsh benches/mismatch_decode.tcl ?samples? ?jobs?  (make mismatch-decode)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set samples [expr {$argc > 0 ? [lindex $argv 0] : 20}]
@@ -60,12 +58,15 @@ while {[llength $waiting] > 0} {
         if {$failed || ![regexp -line {^bit_errors = (\d+)$} $text -> errors]} {
             set errors "no result"
         }
-        regexp -line {^code = (\d+)$} $text -> code
-        set early [expr {[regexp -line {^decoded early phase: lead and bits (\d+)} $text -> bits] ? $bits : "-"}]
-        set late [expr {[regexp -line {^decoded late phase: lead and bits (\d+)} $text -> bits] ? $bits : "-"}]
-        lappend results [list $seed [expr {[info exists code] ? $code : "-"}] $early $late $errors]
-        puts "sample $seed: code [lindex $results end 1], early $early, late $late, bit errors $errors"
-        unset -nocomplain code
+        # Bit strings such as 00101 stay strings: expr would read them as octal.
+        set result [list $seed - - - $errors]
+        foreach {index pattern} {1 {^code = (\d+)$} 2 {^decoded early phase: lead and bits (\d+)} 3 {^decoded late phase: lead and bits (\d+)}} {
+            if {[regexp -line $pattern $text -> found]} {
+                lset result $index $found
+            }
+        }
+        lappend results $result
+        puts "sample $seed: code [lindex $result 1], early [lindex $result 2], late [lindex $result 3], bit errors $errors"
     }
 }
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Threshold referred to the amplifier input, carrier off, after the calibration
-# logic has trimmed it and at the nominal code that reset leaves.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl bench.tcl]

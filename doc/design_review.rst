@@ -66,7 +66,7 @@ A later reading of the plan raised three cases. Each was run on the first receiv
      - Covered by
    * - 1. A replica whose output resistance differs during calibration from its settled value gives an LSB that changes after calibration, so the trimmed threshold drifts out of its window.
      - serious
-     - The replica inverter's gate is tied straight to its output with no capacitor, so its resistance is 1/gm at every frequency. The trim DAC steers a constant current into ref, so ref does not move with the code. The threshold is judged at the calibrated code in the record that calibrated it. One code moves it by 0.30 mV at the input (threshold bench at tt without mismatch: 2.70 mV at code 21 and 2.40 mV at code 20).
+     - The replica inverter's gate is tied straight to its output with no capacitor, so its resistance is 1/gm at every frequency. The trim DAC steers a constant current into ref, so ref does not move with the code. The threshold is judged at the calibrated code in the record that calibrated it. One code moves it by 0.30 mV at the input (threshold bench at tt without mismatch, with the earlier margin of 10 codes: 2.70 mV at code 21 and 2.40 mV at code 20).
      - threshold bench over 20 samples at tt and ss_cold.
    * - 2. A matched replica cannot hold the detector's diode share k over mismatch, and no bench applies mismatch to the detector's signal, so the 0 in 101 can read 1 at -3 sigma.
      - serious

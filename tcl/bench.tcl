@@ -1,4 +1,3 @@
-# Shared steps of the command testbenches: decks built on the sign-off header, ngspice runs
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Sizes the off-core L-match from the detector's simulated input admittance:
-# tclsh tcl/match.tcl ?output? (after make build/xschem/detector.spice)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl rfmos.tcl]

@@ -1,4 +1,3 @@
-# Judging of comparator samples for the decode and threshold testbenches
 namespace eval measure {}
 
 proc measure::number {value what} {

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the receiver level: tclsh tcl/receiver.tcl > tcl/receiver.spice
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here rfmos.tcl]
