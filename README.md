@@ -52,6 +52,8 @@ Two commands do all the set-up on a fresh machine of this kind:
 | `make decode` | the main job: builds the leaf netlists and the logic, then runs the receiver on the wake pattern at typical and prints the decoded bits |
 | `make check` | the tests: regenerated files against the committed ones, the procedure's and the measurement code's tests, then `signoff run` of the whole configuration |
 
+Sweeps too long for CI are make targets whose results are committed under doc/records/, failures too. `make mismatch-decode` runs the decode testbench on 20 mismatch samples at tt (about 30 minutes on 8 cores). Its record of 2026-12-25 has no bit error in any sample.
+
 .ci/run installs the Debian packages that these use (make, tcl, tcllib, python3) and calls `make check`.
 
 The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog, tclsh with tcllib, Python 3, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
