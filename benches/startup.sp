@@ -46,13 +46,17 @@ else
   meas tran settle_difference when error_difference=2m cross=last
   meas tran settle_output when error_output=2m cross=last
   meas tran settle_reference when error_reference=2m cross=last
-  let settle_us = settle_difference * 1e6
-  if settle_output * 1e6 > settle_us
-    let settle_us = settle_output * 1e6
+  let difference_settle_us = settle_difference * 1e6
+  let output_settle_us = settle_output * 1e6
+  let reference_settle_us = settle_reference * 1e6
+  let settle_us = difference_settle_us
+  if output_settle_us > settle_us
+    let settle_us = output_settle_us
   end
-  if settle_reference * 1e6 > settle_us
-    let settle_us = settle_reference * 1e6
+  if reference_settle_us > settle_us
+    let settle_us = reference_settle_us
   end
+  print difference_settle_us output_settle_us reference_settle_us
   print settle_us
 end
 .endc

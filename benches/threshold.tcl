@@ -55,45 +55,77 @@ proc staircase {label begin steps} {
     return [list $points $measures $names $at]
 }
 
-# TWO RUNS
-# The trimmed and the untrimmed staircase run as two sessions from the operating
-# point, in parallel. In one record, the large steps that close the first staircase
-# leave charge on the amplifier's gate through the pseudo-resistor, which conducts
-# unevenly on the two sides of a balanced pulse, and shift the second by a millivolt.
+# THREE RUNS
+# Every run starts from the operating point, one session each, in the same mismatch
+# sample. A short run calibrates. Its code is then held from a fresh operating
+# point for the staircase that gives threshold_mv: the receiver as it stands long
+# after calibration, whatever the search left on slow nodes. The untrimmed run
+# holds the nominal code. The comparator input difference is averaged over the
+# clock period before the staircase, in the calibrating run and in the held run;
+# the two differ where a node still carries the search's last codes, and
+# trim_settling_mv is that difference referred to the amplifier input by the
+# design gain of 20. In one record, the large steps that close a staircase leave
+# charge on the amplifier's gate through the pseudo-resistor, which conducts
+# unevenly on the two sides of a balanced pulse, and shift a second staircase by
+# a millivolt, so no run holds two.
 set start_time 3e-6
 set start_end 8e-6
 set staircase_start [expr {$start_time + $calibration_time}]
+# Every staircase starts at the same time, after the search, so that the
+# comparator's kickback has run for as many clock cycles in every record.
 lassign [staircase step $staircase_start $steps] points measures names stop
 set points [list 0 0 {*}$points]
 
-lappend measures [format ".meas tran done_level find v(done) at=%.9g" [expr {$staircase_start - 1e-7}]]
-lappend names done_level
+set mean_measures {}
+foreach {name node} {output_mean v(xbb.amp_out) reference_mean v(xbb.ref_in)} {
+    lappend mean_measures [format ".meas tran %s avg %s from=%.9g to=%.9g" $name $node [expr {$staircase_start - 1e-6}] $staircase_start]
+}
+set code_measures {}
+set code_names {}
+lappend code_measures [format ".meas tran done_level find v(done) at=%.9g" [expr {$staircase_start - 1e-7}]]
+lappend code_names done_level
 for {set bit 4} {$bit >= 0} {incr bit -1} {
-    lappend measures [format ".meas tran trim_level%d find v(trim%d) at=%.9g" $bit $bit [expr {$stop - 1e-7}]]
-    lappend names trim_level$bit
+    lappend code_measures [format ".meas tran trim_level%d find v(trim%d) at=%.9g" $bit $bit [expr {$staircase_start - 1e-7}]]
+    lappend code_names trim_level$bit
 }
 
 # DECK
 # The step reaches amp_in through 1 nF, so the detector still sets the DC level
-# and loads the node as in the receiver.
-proc deck {calibrate} {
-    global root reset_release start_time start_end points measures stop
-    set start [expr {$calibrate ? [format "pwl(0 0 %.9g 0 %.9g \{vdig\} %.9g \{vdig\} %.9g 0)" \
-        $start_time [expr {$start_time + 5e-9}] $start_end [expr {$start_end + 5e-9}]] : 0}]
+# and loads the node as in the receiver. The mode is calibrate (the logic searches
+# after reset), untrimmed (the logic holds its reset code) or a code that static
+# sources hold from the operating point on.
+proc deck {mode points measures stop} {
+    global root reset_release start_time start_end
     set lines [bench::models]
     lappend lines \
         ".include \"[file join $root tcl receiver.spice]\"" \
         ".include \"[file join $root benches rf_match.inc]\"" \
-        {*}[bench::inline [list ".include benches/cosim.inc"]] \
         "vsupply vdd 0 \{vdd\}" \
         "iref vdd iref 20n" \
         "vclock clock_source 0 pulse(0 \{vdig\} 0.5u 5n 5n 495n 1u)" \
-        "rclock clock_source clk 1k" \
+        "rclock clock_source clk 1k"
+    # The logic is in every run, idle unless it calibrates, so that its bridges
+    # on the clock and the comparator output put the same breakpoints into every
+    # record: without them the simulated comparator decides up to 0.3 mV (input
+    # referred) apart at reltol=1e-4. With a code held, its trim outputs go to
+    # unused nodes and static sources drive the trim lines.
+    set start [expr {$mode eq "calibrate" ? [format "pwl(0 0 %.9g 0 %.9g \{vdig\} %.9g \{vdig\} %.9g 0)" \
+        $start_time [expr {$start_time + 5e-9}] $start_end [expr {$start_end + 5e-9}]] : 0}]
+    set trims "trim4 trim3 trim2 trim1 trim0 done"
+    set saved "v(amp_in) v(data) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xbb.amp_out) v(xbb.ref_in)"
+    if {[string is integer -strict $mode]} {
+        lappend lines {*}[bench::static_code $mode {{vdig}}]
+        set trims "logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_done"
+        set saved "v(amp_in) v(data) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xbb.amp_out) v(xbb.ref_in)"
+    }
+    lappend lines \
+        {*}[bench::inline [list ".include benches/cosim.inc"]] \
         [format "vreset reset_source 0 pwl(0 0 %.9g 0 %.9g \{vdig\})" $reset_release [expr {$reset_release + 5e-9}]] \
         "rreset reset_source rst_n 1k" \
         "vstart start_source 0 $start" \
         "rstart start_source start 1k" \
-        "xlogic clk rst_n start data trim4 trim3 trim2 trim1 trim0 done saturated vdd 0 calibration_logic" \
+        "xlogic clk rst_n start data $trims saturated vdd 0 calibration_logic"
+    lappend lines \
         "rport port 0 50" \
         "xmatch port rf_in rf_bias rf_match" \
         "xfe rf_in rf_bias ibias_det amp_in vdd 0 front_end" \
@@ -101,23 +133,30 @@ proc deck {calibrate} {
         "vstep step_source 0 pwl([join $points { }])" \
         "rstep step_source step_node 50" \
         "cstep step_node amp_in 1n" \
-        ".save v(amp_in) v(data) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)" \
+        ".save $saved" \
         [format ".tran 10n %.9g 0 200n" $stop] \
         {*}$measures
     return $lines
 }
 
-set trimmed_run [bench::start threshold_trimmed [deck 1]]
-set untrimmed_run [bench::start threshold_untrimmed [deck 0]]
-set trimmed [measure::read_values [bench::finish $trimmed_run] $names]
-set untrimmed [measure::read_values [bench::finish $untrimmed_run] $names]
+# The trim levels are read again at the end of each staircase, to show that the code held.
+set trim_measures {}
+set trim_names {}
+for {set bit 4} {$bit >= 0} {incr bit -1} {
+    lappend trim_measures [format ".meas tran end_level%d find v(trim%d) at=%.9g" $bit $bit [expr {$stop - 1e-7}]]
+    lappend trim_names end_level$bit
+}
+
+# The calibrating run starts first, and the held run as soon as it has a code.
+set calibration_run [bench::start threshold_calibration [deck calibrate {0 0 1e-3 0} [concat $code_measures $mean_measures] [expr {$staircase_start + 1e-7}]]]
+set untrimmed_run [bench::start threshold_untrimmed [deck untrimmed $points [concat $measures $trim_measures] $stop]]
 
 # JUDGING
-proc code_of {values} {
+proc code_of {values {prefix trim_level}} {
     global vdd
     set code 0
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set code [expr {2 * $code + ([dict get $values trim_level$bit] > 0.5 * $vdd)}]
+        set code [expr {2 * $code + ([dict get $values $prefix$bit] > 0.5 * $vdd)}]
     }
     return $code
 }
@@ -133,14 +172,33 @@ proc threshold_of {values} {
     return [measure::threshold $applied [measure::bits $levels $vdd]]
 }
 
-if {[dict get $trimmed done_level] < 0.5 * $vdd} {
-    puts stderr "calibration was not done [expr {$calibration_time * 1e6}] us after start"
-    exit 1
+proc require_done {values} {
+    global vdd calibration_time
+    if {[dict get $values done_level] < 0.5 * $vdd} {
+        puts stderr "calibration was not done [expr {$calibration_time * 1e6}] us after start"
+        exit 1
+    }
 }
-if {[code_of $untrimmed] != 21} {
-    puts stderr "the untrimmed run holds code [code_of $untrimmed], not the nominal 21"
-    exit 1
+
+set calibration [measure::read_values [bench::finish $calibration_run] [concat $code_names output_mean reference_mean]]
+require_done $calibration
+set code [code_of $calibration]
+set held_run [bench::start threshold_held [deck $code $points [concat $measures $trim_measures $mean_measures] $stop]]
+
+set untrimmed [measure::read_values [bench::finish $untrimmed_run] [concat $names $trim_names]]
+set held [measure::read_values [bench::finish $held_run] [concat $names $trim_names output_mean reference_mean]]
+
+foreach {label values expected} [list untrimmed $untrimmed 21 held $held $code] {
+    if {[code_of $values end_level] != $expected} {
+        puts stderr "the $label run ends at code [code_of $values end_level], not $expected"
+        exit 1
+    }
 }
-puts "code = [code_of $trimmed]"
-puts "threshold_mv = [threshold_of $trimmed]"
+proc difference_of {values} {
+    return [expr {[dict get $values output_mean] - [dict get $values reference_mean]}]
+}
+set settling [expr {1e3 * abs([difference_of $held] - [difference_of $calibration]) / 20.0}]
+puts "code = $code"
+puts "threshold_mv = [threshold_of $held]"
 puts "untrimmed_mv = [threshold_of $untrimmed]"
+puts [format "trim_settling_mv = %.4f" $settling]

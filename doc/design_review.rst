@@ -24,7 +24,7 @@ First review
      - stability bench prints highpass_hz at every corner; startup row at every corner.
    * - R3. A single weak-inversion inverter has an open-loop gain of 50 to 200, so the closed-loop gain is 14 to 18 and the trimmed threshold leaves its window at ss_cold.
      - serious
-     - Open-loop gain of about 700 from self-cascoded halves, and a margin of 11 codes set from the threshold runs at tt and ss_cold, whose means sat at 2.57 mV and 2.92 mV with 10 codes in the first signoff run of 2026-12-25.
+     - Open-loop gain of about 700 from self-cascoded halves, and a margin of 11 codes set from the threshold runs at tt and ss_cold, whose means sat at 2.57 mV and 2.92 mV with 10 codes in the first signoff run of 2026-12-25; with 11 codes they sit at 2.82 mV and 3.18 mV, stepped from a fresh operating point at the code found (signoff run of 2026-12-25 after the change).
      - stability bench prints closed_loop_gain at every corner; threshold row over 20 samples at tt and ss_cold.
    * - R4. The threshold's sign was reversed at the amplifier input, so an upward step never flips the comparator.
      - moderate
@@ -37,7 +37,7 @@ First review
    * - R6. The split load's diode share k is a small difference of two unrelated currents and spreads widely over mismatch.
      - moderate
      - The detector input is cascoded so its drain sits near the replica's; a servo is not built yet.
-     - decode over 20 mismatch samples at tt outside CI (make mismatch-decode): no bit error in any sample (doc/records/mismatch_decode.txt); the servo stays in signoff/pending.
+     - row decode_mismatch of signoff/tidewake-mismatch.toml, decode over 20 mismatch samples at tt, run outside CI by make mismatch-decode: met, no bit error in any sample (signoff sim of 2026-12-25, doc/records/mismatch_decode.txt); the servo stays in signoff/pending.
    * - R7. A flip code of 22 plus the margin of 10 wraps to 0 and every sample reads 1.
      - moderate
      - The sum is clamped at 31 and saturated is asserted for a flip code of 0, or above 20 where the margin of 11 codes reaches the clamp.
@@ -48,7 +48,7 @@ First review
      - tests/rfmos.test, at 1, 3, 4 and 5 fingers with source and drain swapped.
    * - R9. CPU time adds up to 95 to 120 minutes.
      - moderate
-     - Corners and samples run in parallel in signoff, each threshold sample does its calibration and step search in one ngspice session.
+     - Corners and samples run in parallel in signoff. Each threshold sample runs three ngspice sessions of one thread: a search of about 43 us, then the staircase at the code found, beside the staircase at the nominal code.
      - wall time printed at the end of .ci/run.
 
 Second reading
@@ -66,13 +66,13 @@ A later reading of the plan raised three cases. Each was run on the first receiv
      - Covered by
    * - 1. A replica whose output resistance differs during calibration from its settled value gives an LSB that changes after calibration, so the trimmed threshold drifts out of its window.
      - serious
-     - The replica inverter's gate is tied straight to its output with no capacitor, so its resistance is 1/gm at every frequency. The trim DAC steers a constant current into ref, so ref does not move with the code. The threshold is judged at the calibrated code in the record that calibrated it. One code moves it by 0.30 mV at the input (threshold bench at tt without mismatch, with the earlier margin of 10 codes: 2.70 mV at code 21 and 2.40 mV at code 20).
-     - threshold bench over 20 samples at tt and ss_cold.
+     - The replica inverter's gate is tied straight to its output with no capacitor, so its resistance is 1/gm at every frequency. The trim DAC steers a constant current into ref, so ref does not move with the code. The threshold row is stepped from a fresh operating point at the calibrated code, and the project's row trim_settling compares the comparator input difference at the end of the search with that operating point. One code moves the threshold by 0.30 mV at the input (threshold bench at tt without mismatch, run with the earlier margin of 10 codes and the search in the same record: 2.70 mV at code 21 and 2.40 mV at code 20).
+     - threshold row over 20 samples at tt and ss_cold from a fresh operating point; row trim_settling (signoff/tidewake.toml), bound 0.15 mV at the input, met with 3 to 15 uV in samples 1 to 4 at tt (signoff sim of 2026-12-25).
    * - 2. A matched replica cannot hold the detector's diode share k over mismatch, and no bench applies mismatch to the detector's signal, so the 0 in 101 can read 1 at -3 sigma.
      - serious
      - Still open. The input device is cascoded so that its drain sits at the replica's voltage, which removes the DIBL part, but the mismatch of a 0.54 um^2 replica against the 1.26 um^2 input still moves k by about 40% at one sigma by estimate. A servo slower than the data is the fix on the list.
-     - decode over 20 mismatch samples at tt outside CI (make mismatch-decode): no bit error in any sample, which reaches about 2 sigma; the servo stays in signoff/pending (detector_servo).
+     - row decode_mismatch of signoff/tidewake-mismatch.toml, run outside CI by make mismatch-decode: no bit error in any of 20 samples at tt (signoff sim of 2026-12-25), which reaches about 2 sigma; the servo stays in signoff/pending (detector_servo).
    * - 3. At power-up det_out falls by a PMOS gate-source voltage, Cin couples it onto the amplifier's gates and the output sits at a rail while the pseudo-resistor recharges Cin + Cf, so start-up takes milliseconds and a bench that watches only the comparator input difference can call it settled.
      - serious
      - Seen: amp_out was still 0.13 V from its operating point 2 ms after the supply ramp. A start-up timer inside the amplifier (about 1 nA into a 530 fF MIM) holds each gate to its bias until it releases by itself after about 190 us at tt, and the start-up bench requires amp_out, ref and the comparator input difference each to settle within 2 mV of its own operating point.
-     - startup bench at every corner.
+     - startup bench at every corner: the row startup judges the latest of the three settling times, and the project's rows startup_output and startup_reference (signoff/tidewake.toml) judge amp_out and ref each against the same 1000 us.

@@ -34,3 +34,4 @@ Each entry is a failure met while the first receiver was built, with its cause a
 - **Threshold shifted by the staircase.** With every step downward, the amplifier's high-pass corner integrated the staircase, so the calibration after it found code 24 instead of 21. Fix: each step is followed by an opposite pulse of equal area.
 - **Second staircase off by 1.1 mV.** The large steps at the end of the first staircase left charge on gn, because the pseudo-resistor conducts unevenly on the two sides of a balanced pulse, so one code appeared to move the threshold by 1.1 mV instead of 0.3 mV. Fix: the trimmed and untrimmed staircases run as two sessions from the operating point.
 - **Start-up testbench read no operating point.** Vectors made after `op` are not reachable by name once `tran` has made a new plot. Fix: the operating-point values are kept as control variables.
+- **Threshold 0.1 to 0.4 mV higher from a fresh operating point.** Stepped from an operating point at the calibrated code, with static sources in place of the logic, the threshold read 2.60 to 3.50 mV over 20 samples at tt, against 2.50 to 3.20 mV when stepped straight after the search. The circuit's state was not the cause: after a change of code, amp_out and ref_in came within 20 uV of the held operating point by 43 us (scratch runs of sample 4 at tt). The cause was numerical. The logic's bridges on the clock and on the comparator output put breakpoints into the record, and with them the simulated comparator decided 0.3 mV (input referred) away from the record without them. With reltol=1e-5 both records gave 2.70 mV, as did the record with the bridges at reltol=1e-4, and a record without the bridges gave 2.60 mV with a 2 ns time-step limit. Fix: the logic sits idle in every threshold run, its trim outputs on unused nodes where static sources hold a code, so every record has the same breakpoints. The threshold stepped from the held operating point then agreed with the one stepped straight after the search within 1 uV in samples 1 to 4 at tt (signoff sim of 2026-12-25, before the second calibrating staircase was dropped for run time). Between the tighter settings the threshold still moved by 0.1 mV, one step of the staircase, which is the resolution to read these figures with.
