@@ -49,7 +49,7 @@ First review
    * - R9. CPU time adds up to 95 to 120 minutes.
      - moderate
      - Corners and samples run in parallel in signoff. Each threshold sample runs three ngspice sessions of one thread: a search of about 43 us, then the staircase at the code found, beside the staircase at the nominal code.
-     - wall time printed at the end of .ci/run.
+     - wall time printed at the end of .ci/run: 1244 s on a clean clone with 8 cores (CI run of 2026-12-25 on the sources of the README's results).
 
 Second reading
 --------------
