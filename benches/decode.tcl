@@ -61,12 +61,7 @@ foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
 
     set lines [bench::models]
     lappend lines \
-        ".include \"[file join $root tcl receiver.spice]\"" \
-        ".include \"[file join $root benches rf_match.inc]\"" \
-        "vsupply vdd 0 \{vdd\}" \
-        "iref vdd iref 20n" \
-        "vclock clock_source 0 pulse(0 \{vdig\} [format %.6g $first_edge] 5n 5n 495n 1u)" \
-        "rclock clock_source clk 1k" \
+        {*}[bench::receiver_sources [format %.6g $first_edge]] \
         {*}[bench::static_code $code {{vdig}}] \
         "venvelope envelope 0 pwl([join $envelope { }])" \
         [format "bcarrier carrier 0 v = %.6g * v(envelope) * sin(%.10g * time)" $source_peak [expr {2 * acos(-1) * $carrier}]] \

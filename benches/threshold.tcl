@@ -95,15 +95,9 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
 # after reset), untrimmed (the logic holds its reset code) or a code that static
 # sources hold from the operating point on.
 proc deck {mode points measures stop} {
-    global root reset_release start_time start_end
+    global reset_release start_time start_end
     set lines [bench::models]
-    lappend lines \
-        ".include \"[file join $root tcl receiver.spice]\"" \
-        ".include \"[file join $root benches rf_match.inc]\"" \
-        "vsupply vdd 0 \{vdd\}" \
-        "iref vdd iref 20n" \
-        "vclock clock_source 0 pulse(0 \{vdig\} 0.5u 5n 5n 495n 1u)" \
-        "rclock clock_source clk 1k"
+    lappend lines {*}[bench::receiver_sources 0.5u]
     # The logic is in every run, idle unless it calibrates, so that its bridges
     # on the clock and the comparator output put the same breakpoints into every
     # record: without them the simulated comparator decides up to 0.3 mV (input

@@ -37,7 +37,7 @@ First review
    * - R6. The split load's diode share k is a small difference of two unrelated currents and spreads widely over mismatch.
      - moderate
      - The detector input is cascoded so its drain sits near the replica's; a servo is not built yet.
-     - row decode_mismatch of signoff/tidewake-mismatch.toml, decode over 20 mismatch samples at tt, run outside CI by make mismatch-decode: met, no bit error in any sample (signoff sim of 2026-12-25, doc/records/mismatch_decode.txt); the servo stays in signoff/pending.
+     - row decode_mismatch of sweeps/tidewake-mismatch.toml, decode over 20 mismatch samples at tt, run outside CI by make mismatch-decode: met, no bit error in any sample (signoff sim of 2026-12-25, doc/records/mismatch_decode.txt); the servo stays in signoff/pending.
    * - R7. A flip code of 22 plus the margin of 10 wraps to 0 and every sample reads 1.
      - moderate
      - The sum is clamped at 31 and saturated is asserted for a flip code of 0, or above 20 where the margin of 11 codes reaches the clamp.
@@ -49,7 +49,7 @@ First review
    * - R9. CPU time adds up to 95 to 120 minutes.
      - moderate
      - Corners and samples run in parallel in signoff. Each threshold sample runs three ngspice sessions of one thread: a search of about 43 us, then the staircase at the code found, beside the staircase at the nominal code.
-     - wall time printed at the end of .ci/run: 1244 s on a clean clone with 8 cores (CI run of 2026-12-25 on the sources of the README's results).
+     - wall time printed at the end of .ci/run: 1244 s on a clean clone with 8 cores (CI run of 2026-12-25 on commit 65b7fa9).
 
 Second reading
 --------------
@@ -71,7 +71,7 @@ A later reading of the plan raised three cases. Each was run on the first receiv
    * - 2. A matched replica cannot hold the detector's diode share k over mismatch, and no bench applies mismatch to the detector's signal, so the 0 in 101 can read 1 at -3 sigma.
      - serious
      - Still open. The input device is cascoded so that its drain sits at the replica's voltage, which removes the DIBL part, but the mismatch of a 0.54 um^2 replica against the 1.26 um^2 input still moves k by about 40% at one sigma by estimate. A servo slower than the data is the fix on the list.
-     - row decode_mismatch of signoff/tidewake-mismatch.toml, run outside CI by make mismatch-decode: no bit error in any of 20 samples at tt (signoff sim of 2026-12-25), which reaches about 2 sigma; the servo stays in signoff/pending (detector_servo).
+     - row decode_mismatch of sweeps/tidewake-mismatch.toml, run outside CI by make mismatch-decode: no bit error in any of 20 samples at tt (signoff sim of 2026-12-25), which reaches about 2 sigma; the servo stays in signoff/pending (detector_servo).
    * - 3. At power-up det_out falls by a PMOS gate-source voltage, Cin couples it onto the amplifier's gates and the output sits at a rail while the pseudo-resistor recharges Cin + Cf, so start-up takes milliseconds and a bench that watches only the comparator input difference can call it settled.
      - serious
      - Seen: amp_out was still 0.13 V from its operating point 2 ms after the supply ramp. A start-up timer inside the amplifier (about 1 nA into a 530 fF MIM) holds each gate to its bias until it releases by itself after about 190 us at tt, and the start-up bench requires amp_out, ref and the comparator input difference each to settle within 2 mV of its own operating point.

@@ -60,6 +60,19 @@ proc bench::cosim_path {line} {
     return "$head./[file tail $file]$tail"
 }
 
+# The receiver level and the match, the supply, the 20 nA reference and the
+# 1 MHz clock with 5 ns edges through 1 kohm, whose first rising edge is given.
+proc bench::receiver_sources {first_edge} {
+    variable root
+    return [list \
+        ".include \"[file join $root tcl receiver.spice]\"" \
+        ".include \"[file join $root benches rf_match.inc]\"" \
+        "vsupply vdd 0 \{vdd\}" \
+        "iref vdd iref 20n" \
+        "vclock clock_source 0 pulse(0 \{vdig\} $first_edge 5n 5n 495n 1u)" \
+        "rclock clock_source clk 1k"]
+}
+
 proc bench::static_code {code level} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         return -code error "trim code must be an integer from 0 to 31: '$code'"

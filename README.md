@@ -60,7 +60,7 @@ Two commands do all the set-up on a fresh machine of this kind:
 | `make decode` | the main job: builds the leaf netlists and the logic, then runs the receiver on the wake pattern at typical and prints the decoded bits |
 | `make check` | the tests: regenerated files against the committed ones, the procedure's and the measurement code's tests, then `signoff run` of the whole configuration |
 
-Sweeps too long for CI are make targets whose records are committed under doc/records/, failures too. `make mismatch-decode` runs the decode testbench through `signoff sim` of signoff/tidewake-mismatch.toml, which adds the row decode_mismatch (decode over 20 mismatch samples at tt) to the whole configuration; it takes about 41 minutes on 8 cores. Its record of 2026-12-25 has the row met, with no bit error in any sample.
+Sweeps too long for CI are make targets whose records are committed under doc/records/, failures too. `make mismatch-decode` runs the decode testbench through `signoff sim` of sweeps/tidewake-mismatch.toml, which adds the row decode_mismatch (decode over 20 mismatch samples at tt) to the whole configuration; it took 43 minutes on 8 cores in the run of 2026-12-25. Its record of 2026-12-25 has the row met, with no bit error in any sample.
 
 .ci/run installs the Debian packages that these use (make, tcl, tcllib, python3) and calls `make check`.
 
@@ -78,7 +78,8 @@ The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog, tclsh
 | rtl/calibration.sv | the start-up calibration logic |
 | benches/ | the testbenches named after the rows, and the d_cosim wrapper of the logic |
 | tcl/bench.tcl, tcl/measure.tcl | the deck runner and the bit and threshold judging of the command testbenches |
-| signoff/ | the sign-off configuration, its variant with the mismatch decode row, the copy of the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| sweeps/ | the configuration of the recorded sweep outside CI: the whole configuration plus the mismatch decode row |
 | tests/ | tests of the procedure and of the measurement code, with their cases |
 | doc/ | the design review, the design failures and the records of the sweeps outside CI |
 
