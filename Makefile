@@ -5,13 +5,9 @@ BUILD := build
 JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all schematics netlist receiver logic test check decode mismatch-decode clean
+.PHONY: all netlist receiver logic test check decode mismatch-decode clean
 
 all: netlist logic
-
-# SCHEMATICS
-schematics:
-	for cell in $(CELLS); do python3 -B xschem/generate/$$cell.py || exit 1; done
 
 # NETLISTS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -40,9 +36,6 @@ test: netlist logic
 
 # Committed generated files must equal what their generators write now.
 check: test
-	@tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && for cell in $(CELLS); do \
-	  python3 -B xschem/generate/$$cell.py $$tmp && diff -u xschem/$$cell.sch $$tmp/$$cell.sch \
-	  || { echo "xschem/$$cell.sch is not what xschem/generate/$$cell.py writes"; exit 1; }; done
 	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
 	@tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && tclsh tcl/match.tcl $$tmp/rf_match.inc && diff -u benches/rf_match.inc $$tmp/rf_match.inc \
 	  || { echo "benches/rf_match.inc is not what tcl/match.tcl writes"; exit 1; }
