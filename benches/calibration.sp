@@ -52,5 +52,9 @@ if saturated_level < half
 else
   echo "saturated: flip code outside 1 to 20"
 end
+
+* COST
+rusage totiter
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl bench.tcl]
-source [file join $root tcl measure.tcl]
+source [file join $root benches bench.tcl]
+source [file join $root benches measure.tcl]
 
 set vdd [bench::setting SIGNOFF_VDD]
 set pattern {1 0 1}
@@ -11,14 +11,42 @@ set bit_time 4e-6
 set period 1e-6
 set carrier 915e6
 set power_dbm -45.0
+set weak_dbm -52.0
 set edge 20e-9
+set gain 20.0
 
-# 50 ohm source whose available power is the input power: P = V^2 / (8 R)
-set source_peak [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $power_dbm / 10.0))}]
+# RECEIVER DECK
+# A 50 ohm source whose available power is the input power, P = V^2 / (8 R),
+# drives the match through the envelope. The step limit of 50 ps keeps the
+# rectified detector step within about 3% of a converged one.
+proc receiver_deck {dbm envelope first_edge code saved stop measures} {
+    global carrier
+    set peak [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+    set lines [bench::models]
+    lappend lines \
+        {*}[bench::receiver_sources [format %.6g $first_edge]] \
+        {*}[bench::static_code $code {{vdig}}] \
+        "venvelope envelope 0 pwl([join $envelope { }])" \
+        [format "bcarrier carrier 0 v = %.6g * v(envelope) * sin(%.10g * time)" $peak [expr {2 * acos(-1) * $carrier}]] \
+        "rsource carrier port 50" \
+        "xmatch port rf_in rf_bias rf_match" \
+        "xrx rf_in rf_bias iref clk trim4 trim3 trim2 trim1 trim0 data vdd 0 receiver" \
+        "cdata data 0 5f" \
+        ".save $saved" \
+        [format ".tran 0.1n %.6g 0 50p" $stop] \
+        {*}$measures
+    return $lines
+}
+
+# DETECTOR STEP AT -52 dBm
+# A short record at the nominal code beside the calibration. The carrier starts
+# 0.2 us after the operating point and det_out has settled 0.8 us later.
+set weak_run [bench::start detector_step [receiver_deck $weak_dbm {0 0 0.2u 0 0.22u 1} 0.5e-6 21 v(xrx.det_out) 1.25e-6 \
+    [list ".meas tran det_off avg v(xrx.det_out) from=0 to=0.19u" ".meas tran det_on avg v(xrx.det_out) from=1.0u to=1.2u"]]]
 
 # CALIBRATION
-set text [bench::run calibration [list {*}[bench::models] {*}[bench::deck_body benches/calibration.sp]]]
-set code [expr {int(round([dict get [measure::read_values $text code] code]))}]
+set calibration_run [bench::start calibration [list {*}[bench::models] {*}[bench::deck_body benches/calibration.sp]]]
+set code [expr {int(round([dict get [measure::read_values [bench::finish $calibration_run] code] code]))}]
 puts "code = $code"
 
 # ENVELOPE
@@ -32,12 +60,20 @@ foreach bit $pattern {
     }
     set time [expr {$time + $bit_time}]
 }
-set stop $time
+
+# RELEASE
+# amp_out 1.5 us after the carrier of the first bit has stopped, against the
+# same clock phase in the lead. In the early phase both readings fall 30 ns
+# before a rising clock edge and 470 ns after a falling one, so the comparator's
+# kicks weigh the same in both.
+set release_at [expr {$lead + $bit_time + $edge + 1.5e-6}]
+set release_measures [list \
+    [format ".meas tran output_lead find v(xrx.xbb.amp_out) at=%.9g" [expr {$release_at - 6 * $period}]] \
+    [format ".meas tran output_release find v(xrx.xbb.amp_out) at=%.9g" $release_at]]
 
 # TWO CLOCK PHASES
 # The sample nearest mid-bit lies 1.55 us or 2.45 us into the bit, the two ends
 # of the range that a free-running clock allows.
-set runs {}
 foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
     set edges [measure::sample_edges $lead $bit_time [llength $pattern] $offset $period]
     set expected {}
@@ -59,25 +95,26 @@ foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
     }
     set first_edge [expr {fmod($offset, $period)}]
 
-    set lines [bench::models]
-    lappend lines \
-        {*}[bench::receiver_sources [format %.6g $first_edge]] \
-        {*}[bench::static_code $code {{vdig}}] \
-        "venvelope envelope 0 pwl([join $envelope { }])" \
-        [format "bcarrier carrier 0 v = %.6g * v(envelope) * sin(%.10g * time)" $source_peak [expr {2 * acos(-1) * $carrier}]] \
-        "rsource carrier port 50" \
-        "xmatch port rf_in rf_bias rf_match" \
-        "xrx rf_in rf_bias iref clk trim4 trim3 trim2 trim1 trim0 data vdd 0 receiver" \
-        "cdata data 0 5f" \
-        ".save v(data)" \
-        [format ".tran 0.1n %.6g 0 50p" $stop] \
-        {*}$measures
-    lappend runs $phase [bench::start decode_$phase $lines] $names $expected
+    # The record ends once the last decision has been read.
+    set stop [expr {[lindex $edges end 1] + 0.5 * $period + 50e-9}]
+    set saved v(data)
+    if {$phase eq "early"} {
+        lappend measures {*}$release_measures
+        lappend saved v(xrx.xbb.amp_out)
+    }
+    dict set decks $phase [receiver_deck $power_dbm $envelope $first_edge $code $saved $stop $measures]
+    dict set judged $phase [list $names $expected]
 }
+
+# The late phase waits for the short record, so that no more than two sessions run at once.
+set early_run [bench::start decode_early [dict get $decks early]]
+set weak [measure::read_values [bench::finish $weak_run] {det_off det_on}]
+set late_run [bench::start decode_late [dict get $decks late]]
 
 # JUDGING
 set total 0
-foreach {phase run names expected} $runs {
+foreach {phase run} [list early $early_run late $late_run] {
+    lassign [dict get $judged $phase] names expected
     set text [bench::finish $run]
     set values [measure::read_values $text $names]
     set levels {}
@@ -89,5 +126,12 @@ foreach {phase run names expected} $runs {
     puts "decoded $phase phase: lead and bits [join $decoded {}], expected [join $expected {}]"
     puts "bit_errors_$phase = $errors"
     incr total $errors
+    if {$phase eq "early"} {
+        set release [measure::read_values $text {output_lead output_release}]
+    }
 }
 puts "bit_errors = $total"
+
+# Referred to the amplifier input by the design gain
+puts [format "release_mv = %.4f" [expr {1e3 * abs([dict get $release output_release] - [dict get $release output_lead]) / $gain}]]
+puts [format "detector_step_52dbm_mv = %.3f" [expr {1e3 * ([dict get $weak det_off] - [dict get $weak det_on])}]]

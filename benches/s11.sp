@@ -49,5 +49,9 @@ let s11_db = db(2 * v(port) - 1)
 let gate_y = i(vprobe) / v(xrx.xfe.rf_gate)
 let cin_ff = imag(gate_y) / (2 * pi * 915e6) * 1e15
 print s11_db cin_ff
+
+* COST
+rusage totiter
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

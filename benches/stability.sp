@@ -117,5 +117,9 @@ echo "reference_level_v = $&op1.reference_level"
 echo "amplifier_current_na = $&op1.amplifier_na"
 echo "bias_current_na = $&op1.bias_na"
 echo "feedback_current_pa = $&op1.feedback_pa"
+
+* COST
+rusage totiter
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

@@ -59,5 +59,9 @@ else
   print difference_settle_us output_settle_us reference_settle_us
   print settle_us
 end
+
+* COST
+rusage totiter
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

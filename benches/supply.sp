@@ -28,10 +28,20 @@ xmatch port rf_in rf_bias rf_match
 xrx rf_in rf_bias iref clk trim4 trim3 trim2 trim1 trim0 data vdd 0 receiver
 cdata data 0 5f
 
-.save i(vsupply)
-.tran 5n 25u
+.csparam supply={vdd}
+
+.control
+save i(vsupply)
+tran 5n 25u
+
 * Ten whole clock cycles after the first decisions have flushed the latch state.
-.meas tran supply_avg avg i(vsupply) from=15u to=25u
-.meas tran current_ua param='-supply_avg * 1e6'
-.meas tran power_uw param='-supply_avg * vdd * 1e6'
+meas tran supply_avg avg i(vsupply) from=15u to=25u
+let current_ua = -supply_avg * 1e6
+let power_uw = -supply_avg * supply * 1e6
+print current_ua power_uw
+
+* COST
+rusage totiter
+shell tclsh $ROOT/benches/cpu_time.tcl
+.endc
 .end

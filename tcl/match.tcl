@@ -23,8 +23,8 @@ set gate_ohm [rfmos::get rg $rf_device(det_w) $rf_device(det_l) $rf_device(det_n
 # The 1 H inductor carries rf_bias to the gate at DC and the 1 F capacitor
 # couples the probe, so the probe current is the detector's alone. A second
 # probe reads the impedance of rf_bias, which sits in the inductor's branch.
-set scratch [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-set run_dir [file join $scratch tidewake_match_[pid]]
+# The deck and its log stay in build/match for the cost report.
+set run_dir [file join $root build match]
 file mkdir $run_dir
 set deck [file join $run_dir match.sp]
 set out [open $deck w]
@@ -57,6 +57,8 @@ alter vbias ac = 1
 ac lin 1 $frequency $frequency
 let ybias = -i(vbias)
 print real(ybias) imag(ybias)
+rusage totiter
+shell tclsh [file join $root benches cpu_time.tcl]
 quit
 .endc
 .end"
@@ -69,14 +71,15 @@ close $init
 
 set previous [pwd]
 cd $run_dir
-if {[catch {exec ngspice -b match.sp 2>@1} log]} {
+if {[catch {exec ngspice -b match.sp -o match.log 2>@1} message]} {
     cd $previous
-    file delete -force $run_dir
-    puts stderr "match: ngspice failed\n$log"
+    puts stderr "match: ngspice failed\n$message"
     exit 1
 }
 cd $previous
-file delete -force $run_dir
+set channel [open [file join $run_dir match.log]]
+set log [read $channel]
+close $channel
 
 proc read_value {log name} {
     if {![regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)" $log -> value]} {

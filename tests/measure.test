@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl measure.tcl]
+source [file join $root benches measure.tcl]
 
 proc case {name} {
     global root
@@ -104,37 +104,50 @@ test edges-garbled {a garbled time is an error} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # THRESHOLD
-test threshold-known {the first step from which every step flips} -body {
-    measure::threshold {-1.0 0.0 1.0 2.0 3.0 4.0} {0 0 0 0 1 1}
+# Trials as a successive-approximation search of seven bits leaves them, 0.1 apart.
+test bracket-known {the smallest step that flips, in search order} -body {
+    measure::bracket {6.4 3.2 1.6 2.4 2.8 3.0 2.9} {1 1 0 0 0 1 1} 0.1
+} -result 2.9
+
+test bracket-other {a second known answer, one step higher} -body {
+    measure::bracket {6.4 3.2 1.6 2.4 2.8 3.0 2.9} {1 1 0 0 0 1 0} 0.1
 } -result 3.0
 
-test threshold-other {a second known answer, one step earlier} -body {
-    measure::threshold {-1.0 0.0 1.0 2.0 3.0 4.0} {0 0 0 1 1 1}
-} -result 2.0
+test bracket-order {the same trials in the opposite order give the same threshold} -body {
+    measure::bracket {2.9 3.0 2.8 2.4 1.6 3.2 6.4} {1 1 0 0 0 1 1} 0.1
+} -result 2.9
 
-test threshold-stray {a stray flip below the threshold is not taken} -body {
-    measure::threshold {0.5 1.0 1.5 2.0 2.5 3.0} {0 1 0 0 1 1}
-} -result 2.5
+test bracket-wrong-sign {a step of the wrong sign that flips, against a larger one that does not, is an error} -body {
+    measure::bracket {-1.6 -0.8 1.6 3.2} {1 1 0 0} 0.1
+} -returnCodes error -match glob -result {the step -1.6 flips*larger step 3.2 does not}
 
-test threshold-wrong-sign {a comparator that never flips gives no threshold} -body {
-    measure::threshold {0.5 1.0 1.5 2.0} {0 0 0 0}
-} -returnCodes error -match glob -result {no step up to 2.0*}
+test bracket-never {a comparator that never flips gives no threshold} -body {
+    measure::bracket {3.2 4.8 5.6 6.0} {0 0 0 0} 0.1
+} -returnCodes error -match glob -result {no step up to 6.0*}
 
-test threshold-below {a comparator that flips at the smallest step gives no threshold} -body {
-    measure::threshold {0.5 1.0 1.5 2.0} {1 1 1 1}
-} -returnCodes error -match glob -result {*already flips*}
+test bracket-below {a comparator that flips at every step gives no threshold} -body {
+    measure::bracket {3.2 1.6 0.8 0.4} {1 1 1 1} 0.1
+} -returnCodes error -match glob -result {*smallest step 0.4 already flips*}
 
-test threshold-order {steps that do not rise are an error} -body {
-    measure::threshold {2.0 1.5 1.0 0.5} {0 0 1 1}
-} -returnCodes error -match glob -result {steps must rise*}
+test bracket-open {a search that stops two resolutions short of closing is an error} -body {
+    measure::bracket {3.2 1.6 2.4 2.8 3.0} {1 0 0 0 1} 0.1
+} -returnCodes error -match glob -result {*did not close*2.8 and 3.0}
 
-test threshold-length {steps and decisions of unequal length are an error} -body {
-    measure::threshold {0.5 1.0 1.5} {0 1}
+test bracket-resolution {the known trials judged at half their resolution do not close} -body {
+    measure::bracket {6.4 3.2 1.6 2.4 2.8 3.0 2.9} {1 1 0 0 0 1 1} 0.05
+} -returnCodes error -match glob -result {*did not close*}
+
+test bracket-length {steps and decisions of unequal length are an error} -body {
+    measure::bracket {0.5 1.0 1.5} {0 1} 0.1
 } -returnCodes error -match glob -result {*3 steps against 2*}
 
-test threshold-garbled {a garbled decision is an error} -body {
-    measure::threshold {0.5 1.0 1.5} {0 x 1}
+test bracket-garbled {a garbled decision is an error} -body {
+    measure::bracket {0.5 1.0 1.5} {0 x 1} 0.5
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test bracket-garbled-step {a garbled step is an error} -body {
+    measure::bracket {0.5 1.0mV 1.5} {0 0 1} 0.5
+} -returnCodes error -match glob -result {*not a number*}
 
 set failed [expr {$::tcltest::numTests(Failed)}]
 set passed [expr {$::tcltest::numTests(Passed)}]

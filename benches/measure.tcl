@@ -88,33 +88,40 @@ proc measure::sample_edges {lead bit_time bits offset period} {
     return $edges
 }
 
-# THRESHOLD FROM A STAIRCASE
-# Steps are tried in rising order; the threshold is the smallest step from which
-# every larger step flips the comparator.
-proc measure::threshold {steps decisions} {
+# THRESHOLD FROM A SEARCH
+# Trials come in any order. The threshold is the smallest step that flips the
+# comparator, once the largest step that does not flip lies within one and a
+# half resolutions below it.
+proc measure::bracket {steps decisions resolution} {
+    measure::number $resolution resolution
+    if {$resolution <= 0} {
+        return -code error "resolution must be positive: $resolution"
+    }
     if {[llength $steps] != [llength $decisions] || [llength $steps] < 2} {
         return -code error "[llength $steps] steps against [llength $decisions] decisions"
     }
-    set previous {}
+    set flipped {}
+    set held {}
     foreach step $steps decision $decisions {
         measure::number $step step
         if {$decision ni {0 1}} {
             return -code error "a decision is neither 0 nor 1: '$decision'"
         }
-        if {$previous ne {} && $step <= $previous} {
-            return -code error "steps must rise: $step after $previous"
-        }
-        set previous $step
+        lappend [expr {$decision ? "flipped" : "held"}] $step
     }
-    if {[lindex $decisions end] != 1} {
-        return -code error "no step up to [lindex $steps end] flips the comparator"
+    if {[llength $flipped] == 0} {
+        return -code error "no step up to [tcl::mathfunc::max {*}$held] flips the comparator"
     }
-    if {[lindex $decisions 0] != 0} {
-        return -code error "the smallest step [lindex $steps 0] already flips the comparator"
+    if {[llength $held] == 0} {
+        return -code error "the smallest step [tcl::mathfunc::min {*}$flipped] already flips the comparator"
     }
-    set index [llength $decisions]
-    while {$index > 0 && [lindex $decisions [expr {$index - 1}]] == 1} {
-        incr index -1
+    set lowest_flip [tcl::mathfunc::min {*}$flipped]
+    set highest_held [tcl::mathfunc::max {*}$held]
+    if {$highest_held >= $lowest_flip} {
+        return -code error "the step $lowest_flip flips the comparator but the larger step $highest_held does not"
     }
-    return [lindex $steps $index]
+    if {$lowest_flip - $highest_held > 1.5 * $resolution} {
+        return -code error "the search did not close: no step was tried between $highest_held and $lowest_flip"
+    }
+    return $lowest_flip
 }

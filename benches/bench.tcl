@@ -1,5 +1,6 @@
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable ticks [exec getconf CLK_TCK]
 }
 
 proc bench::setting {name} {
@@ -43,16 +44,18 @@ proc bench::inline {lines} {
             close $channel
             continue
         }
-        lappend body [bench::cosim_path $line]
+        lappend body [bench::root_path $line]
     }
     return $body
 }
 
-# ngspice lowers the case of a d_cosim path, so the logic's build is linked into
-# the run folder and named there relative to it.
-proc bench::cosim_path {line} {
+# signoff names the project as $ROOT in plain decks only, so a command testbench
+# does it here. ngspice lowers the case of a d_cosim path, so the logic's build
+# is linked into the run folder and named there relative to it.
+proc bench::root_path {line} {
+    variable root
     if {![regexp {^(.*sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(".*)$} $line -> head file tail]} {
-        return $line
+        return [string map [list {$ROOT} $root] $line]
     }
     set link [file join [bench::setting SIGNOFF_DIR] [file tail $file]]
     file delete $link
@@ -93,7 +96,8 @@ proc bench::start {name lines} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
-    puts $channel [join [list "* tidewake $name" {*}$lines .end] \n]
+    # Every run counts its Newton iterations and CPU time for the cost report.
+    puts $channel [join [list "* tidewake $name" ".option acct" {*}$lines .end] \n]
     close $channel
 
     # BSIM4 writes its warnings file into the working folder, so run from the run folder.
@@ -101,15 +105,35 @@ proc bench::start {name lines} {
     return [list [open "|ngspice -b [list $deck] -o [list $log] 2>@1" r] $deck $log]
 }
 
+# CPU time of the children that this process has waited for, in seconds
+proc bench::children_cpu {} {
+    variable ticks
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    regexp {\) (.*)$} $stat -> rest
+    set fields [split [string trim $rest] " "]
+    return [expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}]
+}
+
 proc bench::finish {run} {
     lassign $run pipe deck log
     read $pipe
+    set before [bench::children_cpu]
     if {[catch {close $pipe} message]} {
         return -code error "ngspice failed on $deck: $message"
     }
+    set cpu [expr {[bench::children_cpu] - $before}]
     set channel [open $log]
     set text [read $channel]
     close $channel
+
+    # A deck whose control block reports its own CPU time keeps that figure.
+    if {![regexp {ngspice CPU time \(seconds\)} $text]} {
+        set channel [open $log a]
+        puts $channel [format "ngspice CPU time (seconds) = %.2f" $cpu]
+        close $channel
+    }
     foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {error:} {Timestep too small} {simulation\(s\) aborted} {no such vector}} {
         if {[regexp -nocase -- $pattern $text found]} {
             return -code error "ngspice reported '$found' in $log"

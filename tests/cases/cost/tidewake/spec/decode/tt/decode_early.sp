@@ -1,0 +1,2 @@
+* tidewake decode_early
+.end

@@ -1,0 +1,2 @@
+* tidewake decode_late
+.end

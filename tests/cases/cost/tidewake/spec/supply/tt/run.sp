@@ -1,0 +1,2 @@
+* tidewake supply
+.end
