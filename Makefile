@@ -6,7 +6,7 @@ JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 comma := ,
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist receiver logic test check decode mismatch-decode release-sweep crossings rt-temperature clean
+.PHONY: all netlist receiver logic test check decode mismatch-decode release-sweep crossings rt-temperature rt-noise clean
 
 all: netlist logic
 
@@ -91,6 +91,12 @@ rt-temperature: netlist logic
 	sed -i 's/^\(XRT .* L=\)406 /\1$(RT_COLD_LENGTH) /' $(BUILD)/rt_cold/trim_dac.spice
 	grep -q '^XRT .* L=$(RT_COLD_LENGTH) ' $(BUILD)/rt_cold/trim_dac.spice
 	$(call record,rt_temperature,signoff sim -j $(JOBS) -D netlists=$(BUILD)/rt_cold signoff/tidewake.toml threshold --corner ss_cold)
+
+# res_xhigh_po is also checked for noise in .noise, for the chain model's noise estimate.
+rt-noise: ABOUT = the output of ngspice on sweeps/rt_noise.sp, a noise run of Rt alone at tt and 27 C
+rt-noise:
+	mkdir -p $(BUILD)/rt_noise && printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(BUILD)/rt_noise/.spiceinit
+	$(call record,rt_noise,cd $(BUILD)/rt_noise && ngspice -b $(CURDIR)/sweeps/rt_noise.sp)
 
 clean:
 	rm -rf $(BUILD)
