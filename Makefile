@@ -41,7 +41,7 @@ check: test
 	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
 	@tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && tclsh tcl/match.tcl $$tmp/rf_match.inc && diff -u benches/rf_match.inc $$tmp/rf_match.inc \
 	  || { echo "benches/rf_match.inc is not what tcl/match.tcl writes"; exit 1; }
-	signoff validate sweeps/tidewake-mismatch.toml
+	for config in sweeps/*.toml; do signoff validate $$config || exit 1; done
 	signoff run -j $(JOBS) signoff/tidewake.toml
 
 # MAIN JOB
@@ -63,15 +63,16 @@ define record
 endef
 
 # The corner where the release sweep was worst
-MISMATCH_CORNER ?= tt
+MISMATCH_CORNER ?= ss_cold
 
 mismatch-decode: ABOUT = the output of signoff sim of the decode testbench at $(MISMATCH_CORNER) on the schematic netlists, with the row decode_mismatch of sweeps/tidewake-mismatch.toml
 mismatch-decode: netlist logic
 	$(call record,mismatch_decode,signoff sim -j $(JOBS) sweeps/tidewake-mismatch.toml decode --corner $(MISMATCH_CORNER))
 
-release-sweep: ABOUT = the output of signoff sim of the decode testbench at tt, ss_cold and ff_hot on the schematic netlists, with the row release_mismatch of sweeps/tidewake-release.toml
+RELEASE_CORNERS ?= tt,ss_cold,ff_hot
+release-sweep: ABOUT = the output of signoff sim of the decode testbench at $(RELEASE_CORNERS) on the schematic netlists, with the row release_mismatch of sweeps/tidewake-release.toml
 release-sweep: netlist logic
-	$(call record,release_sweep,signoff sim -j $(JOBS) sweeps/tidewake-release.toml decode)
+	$(call record,release_sweep_$(subst $(comma),_,$(RELEASE_CORNERS)),signoff sim -j $(JOBS) sweeps/tidewake-release.toml decode --corner $(RELEASE_CORNERS))
 
 # Each block's shortest testbenches at the crossings of sweeps/tidewake-crossings.toml,
 # and the decode testbench, which holds the release row, at the two hot ones.

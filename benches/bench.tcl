@@ -111,7 +111,7 @@ proc bench::children_cpu {} {
     set channel [open /proc/self/stat]
     set stat [read $channel]
     close $channel
-    regexp {\) (.*)$} $stat -> rest
+    regexp {^.*\) (.*)$} $stat -> rest
     set fields [split [string trim $rest] " "]
     return [expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}]
 }
