@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it. The third holds the second round on the plan's later parts (the drawn core, the chain model, the hardened logic and the faults), and the last the repairs that a review of the first receiver asked for, each with the run that shows it.
 
 First review
 ------------
@@ -17,7 +17,7 @@ First review
    * - R1. After a "1", the detector's diode load releases at its slow quiescent pole, so the middle bit of 101 reads 1 at 1.5 us, worst at 70 C with capacitors high.
      - serious
      - Detector quiescent pole of 500 kHz or more, amplifier bandwidth of 1 MHz or more, carrier-off rule of 0.75 mV at the input within 1.5 us.
-     - decode bench at both clock phases (nearest sample 1.55 us and 2.45 us into the bit); the hot crossing outside CI is listed in signoff/pending.
+     - decode bench at both clock phases (nearest sample 1.55 us and 2.45 us into the bit); row release at every corner in CI; decode at the hot, capacitor-high crossings by make crossings (doc/records/crossings.txt).
    * - R2. A plain pseudo-resistor moves 35 to 66 times over the corners, breaking start-up at ss_cold and the high-pass corner at ff_hot.
      - serious
      - The feedback element's gate is driven from a replica carrying a picoampere current divided from the reference, so its conductance follows Ut only.
@@ -36,8 +36,8 @@ First review
      - s11 bench prints s11_db and cin_ff at every corner.
    * - R6. The split load's diode share k is a small difference of two unrelated currents and spreads widely over mismatch.
      - moderate
-     - The detector input is cascoded so its drain sits near the replica's; a servo is not built yet.
-     - row decode_mismatch of sweeps/tidewake-mismatch.toml, decode over 20 mismatch samples at tt, run outside CI by make mismatch-decode: met, no bit error in any sample (signoff sim of 2026-12-25, doc/records/mismatch_decode.txt); the servo stays in signoff/pending.
+     - The detector input is cascoded so its drain sits near the replica's. A servo was not built, because the release held over mismatch at every corner.
+     - row release at every corner in CI; make release-sweep, 20 samples at each corner, 0.73 mV at worst against 0.75 mV; make mismatch-decode at ss_cold, where the release was worst (doc/records/); the spread of k stays in signoff/pending (diode_share_spread).
    * - R7. A flip code of 22 plus the margin of 10 wraps to 0 and every sample reads 1.
      - moderate
      - The sum is clamped at 31 and saturated is asserted for a flip code of 0, or above 20 where the margin of 11 codes reaches the clamp.
@@ -49,7 +49,7 @@ First review
    * - R9. CPU time adds up to 95 to 120 minutes.
      - moderate
      - Corners and samples run in parallel in signoff. Each threshold sample runs three ngspice sessions of one thread: a search of about 43 us, then the staircase at the code found, beside the staircase at the nominal code.
-     - wall time printed at the end of .ci/run: 1244 s on a clean clone with 8 cores (CI run of 2026-12-25 on commit 65b7fa9).
+     - the cost report of .ci/run, which fails CI past 7,500,000 Newton iterations in all or 800,000 in one run: 7,245,876 and 713,513 in the CI run of 2026-12-25 on commit 56a2c9e, whose wall time was 711 s on 8 cores.
 
 Second reading
 --------------
@@ -70,9 +70,67 @@ A later reading of the plan raised three cases. Each was run on the first receiv
      - threshold row over 20 samples at tt and ss_cold from a fresh operating point; row trim_settling (signoff/tidewake.toml), bound 0.15 mV at the input, met with 3 to 15 uV in samples 1 to 4 at tt (signoff sim of 2026-12-25).
    * - 2. A matched replica cannot hold the detector's diode share k over mismatch, and no bench applies mismatch to the detector's signal, so the 0 in 101 can read 1 at -3 sigma.
      - serious
-     - Still open. The input device is cascoded so that its drain sits at the replica's voltage, which removes the DIBL part, but the mismatch of a 0.54 um^2 replica against the 1.26 um^2 input still moves k by about 40% at one sigma by estimate. A servo slower than the data is the fix on the list.
-     - row decode_mismatch of sweeps/tidewake-mismatch.toml, run outside CI by make mismatch-decode: no bit error in any of 20 samples at tt (signoff sim of 2026-12-25), which reaches about 2 sigma; the servo stays in signoff/pending (detector_servo).
+     - The input device is cascoded so that its drain sits at the replica's voltage, which removes the DIBL part, but the mismatch of a 0.54 um^2 replica against the 1.26 um^2 input still spreads k widely (the -52 dBm step spans 4.9 to 11.7 mV over 20 samples at each corner). Judged through the signal that it shapes, the 0 after a 1 held: the release stayed within 0.75 mV in all 60 samples and no bit was wrong, so the servo slower than the data was not built.
+     - row release at every corner in CI; make release-sweep and make mismatch-decode (doc/records/), which reach about 2 sigma; diode_share_spread in signoff/pending.
    * - 3. At power-up det_out falls by a PMOS gate-source voltage, Cin couples it onto the amplifier's gates and the output sits at a rail while the pseudo-resistor recharges Cin + Cf, so start-up takes milliseconds and a bench that watches only the comparator input difference can call it settled.
      - serious
      - Seen: amp_out was still 0.13 V from its operating point 2 ms after the supply ramp. A start-up timer inside the amplifier (about 1 nA into a 530 fF MIM) holds each gate to its bias until it releases by itself after about 190 us at tt, and the start-up bench requires amp_out, ref and the comparator input difference each to settle within 2 mV of its own operating point.
      - startup bench at every corner: the row startup judges the latest of the three settling times, and the project's rows startup_output and startup_reference (signoff/tidewake.toml) judge amp_out and ref each against the same 1000 us.
+
+Second round
+------------
+
+A reviewer read the plan's later parts against the simulated figures of the first receiver. Each case was worked by hand. Their parts are not built yet, so each test below is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10. With the load split at k = 0.5 the step follows n Ut ln(1 + (I0(A/n Ut) - 1)/k), so a square-law model scaled at -60 dBm (1.45 mV) predicts 46 mV at -45 dBm against 33 mV, 38% high, and the model's 15% row fails with no fault planted.
+     - serious
+     - The model follows the detector's own law, with vn, vl and k from the operating point and only a scale from the -60 dBm run; nothing is fitted at -45 dBm.
+     - the model row at typical; not built yet (chain_model in signoff/pending).
+   * - R11. A cascode that leaves the input device 45 mV of rest drain-source voltage lowers the -60 dBm gain by 23% as well as the -45 dBm step, so a model scaled at -60 dBm reads only 14% high and the model fault escapes.
+     - moderate
+     - The fault is set by its rest drain-source voltage near one Ut and checked once to give a model error above 20% at typical.
+     - the model's circuit fault; not built yet (fault_circuit_model in signoff/pending).
+   * - R12. With the margin of 11 codes a flip code of 21 clamps to 31 and keeps only 10 codes of margin, while the plan asserted saturated only above 21.
+     - moderate
+     - saturated is asserted for a flip code of 0, or once the flip code plus the margin passes 31, that is from 21 up; rtl/calibration.sv already does so.
+     - the logic's bench, which expects saturated at 21 and not at 20; not built yet (rtl_bench in signoff/pending).
+   * - R13. The stock sky130hd platform times the typical library alone with no derate, so the slow and fast slack of the flow rows is never produced.
+     - moderate
+     - The flow script sets CORNERS to slow and fast with their libraries and a 5% derate, and says that the fast library's 1.95 V stands in for 1.98 V.
+     - the flow rows at both corners; not built yet (flow_setup, flow_hold and flow_violations in signoff/pending).
+
+Repairs after the first receiver
+--------------------------------
+
+A review ran the first receiver's CI on a clean clone of a shared machine, where every decode run was stopped by the 30-minute run limit, and read its schematics and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Repair
+     - Shown by
+   * - Sign-off cost beyond a small or shared machine: 12.9 million Newton iterations in the 40 threshold samples alone, and decode phases of 780,000.
+     - Every deck counts its iterations (.option acct or rusage) and its CPU time, and CI prints them with their sums against 7,500,000 in all and 800,000 a run. The threshold testbench searches its step by successive approximation, each trial from the operating point, in about 64,000 iterations a sample against 322,000. A decode phase ends after its last decision (653,000 and 713,000 at tt); its records are otherwise unchanged.
+     - cost report of .ci/run; doc/records/threshold_search.md; the decode records, whose bits and comparator input differences at tt, and bits and release readings at ss_cold and ff_hot, equal the old testbench's (signoff sim of 2026-12-25).
+   * - Leaves that were grids of symbols tied by labels.
+     - The five leaves are drawn and wired in xschem, with instance arrays and the reason for each size beside its device; their generators are gone.
+     - the sorted device lines of each netlist, equal before and after (commit of the drawn leaves).
+   * - Rt keeps no temperature coefficient in ngspice.
+     - The kit's model gives the body of res_xhigh_po tc1 = -1.47e-3 - 5e-7 R_SH per K and tc2 = 2.7e-6 per K squared from 25 C (its documentation, Device Details, "P- poly precision resistors", says that the models carry the coefficients), and ngspice drops them. With Rt lengthened to its 0 C value on the high resistor corner, 1.067 times, the threshold at ss_cold read 3.35 to 4.40 mV over 20 samples against 3.05 to 4.05 mV unmoved. The body of Rt makes no noise in .noise either (1.9 nV/rtHz at its node against 223 nV/rtHz).
+     - make rt-temperature, doc/records/rt_temperature.txt; rt_temperature in signoff/pending.
+   * - The detector's diode share over mismatch (R6 and case 2 of the second reading).
+     - A project row release judges the carrier-off edge at every corner from the early decode record, against the plan's 0.75 mV at the input: 0.19, 0.10 and 0.26 mV at tt, ss_cold and ff_hot (CI run of 2026-12-25 on commit 56a2c9e). Over 20 mismatch samples at each corner it held in every sample, 0.73 mV at worst (ss_cold sample 7, whose -52 dBm step of 11.7 mV shows a small diode share), with no bit error, so the servo was not built. The step at -52 dBm, printed beside the release, spans 4.9 to 11.7 mV over those samples, so the diode share spreads far beyond the plan's 15% (diode_share_spread in signoff/pending).
+     - row release at every corner in CI; make release-sweep, doc/records/release_sweep_tt.txt and release_sweep_ss_cold_ff_hot.txt; make mismatch-decode at ss_cold, doc/records/mismatch_decode.txt.
+   * - The crossings of the ranges were not run.
+     - sweeps/tidewake-crossings.toml adds ss at 0 C with the passives low, ff at 70 C and 1.62 V with them high, and ss at 70 C and 1.62 V with them high. Every block's shortest testbench met its rows at all three (S11 -32.2 dB, phase margin 102 deg, start-up 545 us at worst), and decode met at the two hot ones with a release of 0.14 and 0.12 mV, so no crossing became a row.
+     - make crossings, doc/records/crossings.txt.

@@ -15,25 +15,26 @@ Every multifinger RF device takes its drain and source areas, perimeters and gat
 
 ## Results
 
-All figures come from `signoff run signoff/tidewake.toml` of 2026-12-25 on the schematic netlists with estimated wire loads, with the margin of 11 codes. No block is drawn yet, so nothing here is extracted. Threshold figures cover 20 mismatch samples at each listed corner.
+All figures come from `signoff run signoff/tidewake.toml` in the CI run of 2026-12-25 on a clean clone of commit 56a2c9e, on the schematic netlists with estimated wire loads, with the margin of 11 codes. No block is drawn yet, so nothing here is extracted. Threshold figures cover 20 mismatch samples at each listed corner. The leaves were redrawn in this revision, which put their devices in another netlist order, so the mismatch samples are a new draw of the same distribution (doc/failures.md, Testbenches).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | decode: bit errors, 101 at -45 dBm, both clock phases | 0 | 0 | 0 | 0 |
-| threshold after trim at the amplifier input, from a fresh operating point at the calibrated code | 1.5 to 4.5 mV | 2.50 to 3.20 mV, mean 2.82 mV | 2.80 to 3.50 mV, mean 3.18 mV | |
-| threshold before trim, mean and sigma (stretch) | 3 sigma within 4.5 mV | 2.82 mV, 0.82 mV (missed) | 3.14 mV, 0.86 mV (missed) | |
+| threshold after trim at the amplifier input, from the operating point at the calibrated code | 1.5 to 4.5 mV | 2.70 to 3.60 mV, mean 3.10 mV | 3.05 to 4.05 mV, mean 3.45 mV | |
+| threshold before trim, mean and sigma (stretch) | 3 sigma within 4.5 mV | 3.14 mV, 1.33 mV (missed) | 3.41 mV, 1.34 mV (missed) | |
 | calibration cycles, start to done | 100 | 28 | 28 | 28 |
 | S11 at 915 MHz | -8 dB (stretch -12 dB at tt) | -52.1 dB | -33.0 dB | -33.5 dB |
 | analog power, clock running | 6 uW | 2.21 uW | | |
-| analog supply current, clock running | 6 uA | | | 1.33 uA |
+| analog supply current, clock running | 6 uA | | | 1.34 uA |
 | amplifier loop phase margin | 45 deg | 102.1 deg | 101.2 deg | 102.1 deg |
 | start-up from a 10 us supply ramp: the latest of amp_out, ref and the comparator input difference | 1000 us | 406 us | 643 us | 275 us |
 
-The configuration adds three rows of its own, from the second reading of the plan (doc/design_review.rst). The same run gave:
+The configuration adds rows of its own (doc/design_review.rst). The same run gave:
 
 | project row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_settling: comparator input difference, end of the search against a fresh operating point at the code found, at the amplifier input | 0.15 mV | 3 to 22 uV | 4 to 24 uV | |
+| trim_settling: comparator input difference 12 us after the search against the operating point at the code found, at the amplifier input | 0.15 mV | 20 to 41 uV | 2 to 35 uV | |
+| release: amp_out 1.5 us after the carrier of a -45 dBm bit stops, against the carrier-off lead, at the amplifier input | 0.75 mV | 0.19 mV | 0.10 mV | 0.26 mV |
 | startup_output: amp_out within 2 mV of its operating point | 1000 us | 406 us | 643 us | 275 us |
 | startup_reference: ref within 2 mV of its operating point | 1000 us | 191 us | 292 us | 150 us |
 
@@ -47,9 +48,39 @@ The same run printed these design figures beside the rows.
 | amplifier high-pass corner | 2.43 kHz | 1.53 kHz | 3.88 kHz | stability |
 | amplifier quiescent output | 0.577 V | 0.617 V | 0.527 V | stability |
 | detector input capacitance at rf_gate | 8.98 fF | 8.97 fF | 9.00 fF | s11 |
+| detector step at -52 dBm, loaded by the amplifier | 7.16 mV | 7.94 mV | 6.00 mV | decode |
 | calibrated trim code without mismatch | 22 | 22 | 22 | decode |
 
 The verdict of that run is SIGNOFF OPEN: every binding row that has a testbench is met, and the rows of the chain model, the logic's own testbench and its flow are open. signoff/pending lists every open item with its reason, and CI prints it.
+
+### Sign-off cost
+
+Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a control block) and its CPU time, and `.ci/run` prints them per testbench through benches/cost.tcl. CI fails when a count is missing, when all runs together pass 7,500,000 iterations or when one run passes 800,000. The same CI run gave:
+
+| testbench | runs | iterations | largest run | CPU |
+|---|---|---|---|---|
+| decode | 12 | 4,455,701 | 713,513 | 2,472 s |
+| threshold | 120 | 2,527,034 | 35,625 | 1,437 s |
+| calibration | 3 | 149,438 | 53,702 | 85 s |
+| startup | 3 | 63,717 | 21,381 | 38 s |
+| supply | 2 | 44,185 | 22,290 | 24 s |
+| s11, stability and the match | 7 | 5,801 | 1,686 | 11 s |
+| all | 147 | 7,245,876 | 713,513 | 4,066 s |
+
+Iterations repeat from run to run, while the CPU time grew with the load: the release sweep shared the machine for part of that run. Its wall time was 711 s on 8 cores.
+
+### Sweeps outside CI
+
+The make targets below run configurations of sweeps/ through `signoff sim` and keep their output in doc/records/, misses too.
+
+| record | what was run | result |
+|---|---|---|
+| release_sweep_tt.txt, release_sweep_ss_cold_ff_hot.txt | decode over 20 mismatch samples at each corner, with the row release_mismatch (make release-sweep); the first record is of a run whose row took samples at tt alone | release met in all 60 samples: 0.0002 to 0.37 mV at tt, 0.013 to 0.73 mV at ss_cold (sample 7 the worst), 0.17 to 0.53 mV at ff_hot; no bit error in any sample |
+| mismatch_decode.txt | decode over 20 mismatch samples at ss_cold, where the release was worst (make mismatch-decode) | no bit error in any sample, at either clock phase; the same figures as the sweep at ss_cold |
+| crossings.txt | s11, stability, calibration, supply and start-up at ss, 0 C with the passives low, at ff, 70 C, 1.62 V and at ss, 70 C, 1.62 V with them high, and decode at the two hot ones (make crossings) | every row met; release 0.14 and 0.12 mV, start-up 545 us at worst |
+| rt_temperature.txt | the threshold at ss_cold with Rt lengthened to its body resistance at 0 C from the kit's model, 1.067 times (make rt-temperature) | 3.35 to 4.40 mV over 20 samples, against 3.05 to 4.05 mV with Rt unmoved |
+| rt_noise.txt | a noise run of Rt alone (make rt-noise) | the body of res_xhigh_po makes no noise in .noise: 1.9 nV/rtHz at Rt's node against 223 nV/rtHz of thermal noise |
+| threshold_search.md | the threshold testbench's staircase against its search from the operating point, on the same 40 samples | every sample reads 0.10 to 0.50 mV higher from the operating point; the staircase was biased low by its own history |
 
 ## Set-up and use
 
@@ -58,31 +89,38 @@ Two commands do all the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make decode` | the main job: builds the leaf netlists and the logic, then runs the receiver on the wake pattern at typical and prints the decoded bits |
-| `make check` | the tests: regenerated files against the committed ones, the procedure's and the measurement code's tests, then `signoff run` of the whole configuration |
+| `make check` | the tests: regenerated files against the committed ones, the procedure's, measurement code's and cost report's tests, then `signoff run` of the whole configuration |
 
-Sweeps too long for CI are make targets whose records are committed under doc/records/, failures too. `make mismatch-decode` runs the decode testbench through `signoff sim` of sweeps/tidewake-mismatch.toml, which adds the row decode_mismatch (decode over 20 mismatch samples at tt) to the whole configuration; it took 43 minutes on 8 cores in the run of 2026-12-25. Its record of 2026-12-25 has the row met, with no bit error in any sample.
+.ci/run installs the Debian packages that these use (make, tcl, tcllib), calls `make check` and prints the cost report and signoff/pending.
 
-.ci/run installs the Debian packages that these use (make, tcl, tcllib, python3) and calls `make check`.
+Sweeps too long for CI are make targets whose records are committed under doc/records/. Alone on 8 cores, `make release-sweep` took 75 minutes for ss_cold and ff_hot, and `make mismatch-decode` 43 minutes.
 
-The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog, tclsh with tcllib, Python 3, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+| target | runs |
+|---|---|
+| `make release-sweep` | the decode testbench over 20 mismatch samples at the corners of RELEASE_CORNERS (all three by default) |
+| `make mismatch-decode` | the decode testbench over 20 mismatch samples at MISMATCH_CORNER, by default ss_cold, where the release sweep was worst |
+| `make crossings` | each block's shortest testbench at the crossings of sweeps/tidewake-crossings.toml, and decode at the hot ones |
+| `make rt-temperature` | the threshold testbench at ss_cold with Rt moved to 0 C |
+| `make rt-noise` | the noise run of Rt alone |
+
+The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Sources
 
 | path | content |
 |---|---|
-| xschem/*.sch | the five leaf cells, typed out by xschem/generate/*.py (make schematics), each device with the reason for its size |
+| xschem/*.sch | the five leaf cells, drawn in xschem, each device with the reason for its size |
 | tcl/rfmos.tcl | the multifinger diffusion and gate-resistance procedure |
 | tcl/rf_devices.tcl | RF device sizes, read by the detector leaf and the receiver script |
 | tcl/receiver.tcl, tcl/receiver.spice | the receiver level and the netlist that it writes |
 | tcl/match.tcl, benches/rf_match.inc | the off-core match, computed once from the detector's input admittance at typical |
 | rtl/calibration.sv | the start-up calibration logic |
-| benches/ | the testbenches named after the rows, and the d_cosim wrapper of the logic |
-| tcl/bench.tcl, tcl/measure.tcl | the deck runner and the bit and threshold judging of the command testbenches |
+| benches/ | the testbenches named after the rows, the d_cosim wrapper of the logic, the deck runner (bench.tcl), the bit and threshold judging (measure.tcl) and the cost report (cost.tcl, cpu_time.tcl) |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| sweeps/ | the configuration of the recorded sweep outside CI: the whole configuration plus the mismatch decode row |
-| tests/ | tests of the procedure and of the measurement code, with their cases |
+| sweeps/ | the configurations of the sweeps outside CI, each the whole configuration plus its own rows or corners, and the noise deck of Rt |
+| tests/ | tests of the procedure, of the measurement code and of the cost report, with their cases |
 | doc/ | the design review, the design failures and the records of the sweeps outside CI |
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us. The threshold testbench runs a search with the logic in the loop, then holds the code found from a fresh operating point and applies downward steps at amp_in through 1 nF, each balanced by an opposite pulse of equal area, and takes the smallest step that flips the comparator; a second record does the same at the nominal code. The logic sits idle in the records that hold a code, so that every record has the same breakpoints (doc/failures.md, Testbenches). ngspice's devices are silent in transient, so no figure here includes noise.
+Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row, and a short record at -52 dBm beside the calibration gives the detector step. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). ngspice's devices are silent in transient, so no figure here includes noise.

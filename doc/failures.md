@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first receiver was built, with its cause and the fix that went in.
+Each entry is a failure met while the receiver was built and taken through its corners, with its cause and the fix that went in.
 
 ## Detector
 
@@ -30,8 +30,15 @@ Each entry is a failure met while the first receiver was built, with its cause a
 
 ## Testbenches
 
-- **Calibration never ran in the command testbenches.** The d_cosim model names the logic as $ROOT/build/rtl/calibration.vvp. signoff replaces $ROOT in plain decks, but a command testbench that only included benches/cosim.inc passed the literal path, Icarus found no file and the logic held every output at 0 without an error. Fix: tcl/bench.tcl reads the project's includes into the deck and links the logic's build into the run folder.
+- **Calibration never ran in the command testbenches.** The d_cosim model names the logic as $ROOT/build/rtl/calibration.vvp. signoff replaces $ROOT in plain decks, but a command testbench that only included benches/cosim.inc passed the literal path, Icarus found no file and the logic held every output at 0 without an error. Fix: benches/bench.tcl reads the project's includes into the deck and links the logic's build into the run folder.
 - **Threshold shifted by the staircase.** With every step downward, the amplifier's high-pass corner integrated the staircase, so the calibration after it found code 24 instead of 21. Fix: each step is followed by an opposite pulse of equal area.
 - **Second staircase off by 1.1 mV.** The large steps at the end of the first staircase left charge on gn, because the pseudo-resistor conducts unevenly on the two sides of a balanced pulse, so one code appeared to move the threshold by 1.1 mV instead of 0.3 mV. Fix: the trimmed and untrimmed staircases run as two sessions from the operating point.
 - **Start-up testbench read no operating point.** Vectors made after `op` are not reachable by name once `tran` has made a new plot. Fix: the operating-point values are kept as control variables.
 - **Threshold 0.1 to 0.4 mV higher from a fresh operating point.** Stepped from an operating point at the calibrated code, with static sources in place of the logic, the threshold read 2.60 to 3.50 mV over 20 samples at tt, against 2.50 to 3.20 mV when stepped straight after the search. The circuit's state was not the cause: after a change of code, amp_out and ref_in came within 20 uV of the held operating point by 43 us (scratch runs of sample 4 at tt). The cause was numerical. The logic's bridges on the clock and on the comparator output put breakpoints into the record, and with them the simulated comparator decided 0.3 mV (input referred) away from the record without them. With reltol=1e-5 both records gave 2.70 mV, as did the record with the bridges at reltol=1e-4, and a record without the bridges gave 2.60 mV with a 2 ns time-step limit. Fix: the logic sits idle in every threshold run, its trim outputs on unused nodes where static sources hold a code, so every record has the same breakpoints. The threshold stepped from the held operating point then agreed with the one stepped straight after the search within 1 uV in samples 1 to 4 at tt (signoff sim of 2026-12-25, before the second calibrating staircase was dropped for run time). Between the tighter settings the threshold still moved by 0.1 mV, one step of the staircase, which is the resolution to read these figures with.
+- **Staircase threshold biased low by its own history.** Each balanced pulse of the staircase left charge on gn, because the pseudo-resistor conducts far more while amp_out is below its quiescent level than above it, and the charge of the earlier steps lowered the step that flipped the comparator. Single trials from the operating point flipped 0.10 to 0.50 mV above the staircase's threshold in the samples tried (doc/records/threshold_search.md). A first successive-approximation search with seven balanced trials in one record still read up to 0.35 mV low. Fix: every trial of the search is a transient of its own from the operating point at the code under test.
+- **Icarus in d_cosim runs once a session.** A second transient in one ngspice session left every output of the logic at 0, since the Icarus simulation behind d_cosim is not started again. Fix: the search runs have no logic, and the logic's input bridges stand alone on the clock and the comparator output, so that the records keep the breakpoints that the entry above calls for.
+- **Trim settling read too soon.** A calibrating run cut short to 1.5 us after the search read trim_settling of 0.16 to 0.26 mV against its bound of 0.15 mV, because the mean window started 0.4 us after the margin of 11 codes was added. Fix: the calibrating run keeps its 12 us after the search.
+- **A .meas line beside a control block runs the analysis twice.** In batch mode ngspice ran the transient again after the control block when the deck also held a .meas line, so the cost doubled and each figure was printed twice. Fix: a deck with a control block measures with meas commands only (supply testbench).
+- **The analysis time of .option acct is wall time.** Two runs of the supply deck on one core each reported 34.8 s of analysis time for 18.3 s of CPU. Fix: the cost report takes the CPU time from /proc, that of the ngspice process itself in a deck with a control block and that of the finished child in a command testbench.
+- **Mismatch samples drawn anew after the leaves were redrawn.** ngspice draws each device's mismatch in netlist order, and the instance arrays of the drawn schematics put devices in another order (the amplifier's generator had interleaved the units of two stacks), so sample n is a new draw of the same distribution. No fix is needed; a change of a testbench is compared with the old one on the netlists of the generated schematics.
+- **Release sweep sampled at tt alone.** A row with samples and no corners takes its samples at the typical corner only, so the first release sweep ran 20 samples at tt and the other two corners at their nominal sample (doc/records/release_sweep_tt.txt). Fix: the row release_mismatch names all three corners, and make release-sweep takes the corners to run.
