@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 
-# A deck's control block runs this through its shell command, so ngspice is the
-# parent of the shell that starts it, or that shell's parent.
 proc process {pid} {
     set channel [open /proc/$pid/stat]
     set stat [read $channel]
@@ -13,6 +11,8 @@ proc process {pid} {
     return [list $command [lindex $fields 1] [lindex $fields 11] [lindex $fields 12]]
 }
 
+# A deck's control block runs this through its shell command, so ngspice is the
+# parent of the shell that starts it, or that shell's parent.
 set ticks [exec getconf CLK_TCK]
 set pid [pid]
 for {set depth 0} {$depth < 4} {incr depth} {

@@ -55,19 +55,19 @@ The verdict of that run is SIGNOFF OPEN: every binding row that has a testbench 
 
 ### Sign-off cost
 
-Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a control block) and its CPU time, and `.ci/run` prints them per testbench through benches/cost.tcl. CI fails when a count is missing, when all runs together pass 7,500,000 iterations or when one run passes 800,000. The same CI run gave:
+Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a control block) and its CPU time, and `.ci/run` prints them per testbench through benches/cost.tcl. CI fails when a count is missing, when all runs together pass 7,500,000 iterations or when one run passes 800,000.
 
 | testbench | runs | iterations | largest run | CPU |
 |---|---|---|---|---|
-| decode | 12 | 4,455,701 | 713,513 | 2,472 s |
-| threshold | 120 | 2,527,034 | 35,625 | 1,437 s |
-| calibration | 3 | 149,438 | 53,702 | 85 s |
+| decode | 12 | 4,455,701 | 713,513 | 2,323 s |
+| threshold | 120 | 2,527,034 | 35,625 | 1,336 s |
+| calibration | 3 | 149,438 | 53,702 | 86 s |
 | startup | 3 | 63,717 | 21,381 | 38 s |
-| supply | 2 | 44,185 | 22,290 | 24 s |
-| s11, stability and the match | 7 | 5,801 | 1,686 | 11 s |
-| all | 147 | 7,245,876 | 713,513 | 4,066 s |
+| supply | 2 | 44,185 | 22,290 | 26 s |
+| s11, stability and the match | 7 | 5,801 | 1,686 | 10 s |
+| all | 147 | 7,245,876 | 713,513 | 3,819 s |
 
-Iterations repeat from run to run, while the CPU time grew with the load: the release sweep shared the machine for part of that run. Its wall time was 711 s on 8 cores.
+These are the counts of the CI run of 2026-12-25 on a clean clone of commit b44b495, alone on 8 cores, whose wall time was 618 s; its rows gave the same figures as the run above. Iterations repeat from run to run, while CPU time grows with the load: the run on 56a2c9e, which shared the machine with the release sweep, took 4,066 s of CPU.
 
 ### Sweeps outside CI
 
