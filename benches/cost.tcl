@@ -71,8 +71,10 @@ proc cost::collect {folders} {
             if {[dict exists $groups $name]} {
                 set group [dict get $groups $name]
             } else {
-                set group [dict create runs 0 iterations 0 cpu 0.0 largest 0 largest_run {}]
+                set group [dict create runs 0 iterations 0 cpu 0.0 largest 0 largest_run {} each {}]
             }
+            set run "[file tail [file dirname $path]]/[file rootname [file tail $path]]"
+            dict lappend group each [list $run $iterations $cpu]
             dict incr group runs
             dict incr group iterations $iterations
             dict set group cpu [expr {[dict get $group cpu] + $cpu}]
@@ -94,7 +96,15 @@ proc cost::collect {folders} {
 proc cost::report {groups} {
     variable total_limit
     variable run_limit
-    set lines [list [format "%-28s %5s %12s %12s %10s" testbench runs iterations "largest run" "CPU s"]]
+    # Every run on a line of its own, then the sums of each testbench
+    set lines [list [format "%-28s %-36s %12s %10s" testbench run iterations "CPU s"]]
+    foreach name [lsort [dict keys $groups]] {
+        foreach run [dict get $groups $name each] {
+            lassign $run label iterations cpu
+            lappend lines [format "%-28s %-36s %12d %10.1f" $name $label $iterations $cpu]
+        }
+    }
+    lappend lines "" [format "%-28s %5s %12s %12s %10s" testbench runs iterations "largest run" "CPU s"]
     set runs 0
     set iterations 0
     set cpu 0.0

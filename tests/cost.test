@@ -32,6 +32,16 @@ test report-known {the sums and the verdict} -body {
     list [lindex $lines end-1] $met
 } -result [list [format "%-28s %5d %12d %12d %10.1f" all 3 1270000 650000 620.8] 1]
 
+test report-runs {every run is printed with its own count} -body {
+    lassign [cost::report [cost::collect [list $cases]]] lines met
+    lsearch -all -inline -regexp $lines {^tidewake (decode|supply) }
+} -result [list \
+    [format "%-28s %-36s %12d %10.1f" {tidewake decode} tt/decode_early 600000 300.5] \
+    [format "%-28s %-36s %12d %10.1f" {tidewake decode} tt/decode_late 650000 310.0] \
+    [format "%-28s %-36s %12d %10.1f" {tidewake supply} tt/run 20000 10.25] \
+    [format "%-28s %5d %12d %12d %10.1f" {tidewake decode} 2 1250000 650000 610.5] \
+    [format "%-28s %5d %12d %12d %10.1f" {tidewake supply} 1 20000 20000 10.2]]
+
 test largest-either-order {the largest run is found whichever log comes first} -body {
     set folder [variant $early "Total iterations = 700000\nngspice CPU time (seconds) = 1.0\n"]
     set first [dict get [cost::collect [list $folder]] {tidewake decode} largest]
@@ -47,7 +57,7 @@ test budget-run {one run over 800000 misses the budget} -body {
 
 test budget-total {runs that add up to more than 7500000 miss the budget} -body {
     set groups [cost::collect [list $cases]]
-    dict set groups {tidewake threshold} [dict create runs 40 iterations 6300000 cpu 1.0 largest 70000 largest_run x]
+    dict set groups {tidewake threshold} [dict create runs 40 iterations 6300000 cpu 1.0 largest 70000 largest_run x each {}]
     lindex [cost::report $groups] 1
 } -result 0
 

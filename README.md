@@ -55,7 +55,7 @@ The verdict of that run is SIGNOFF OPEN: every binding row that has a testbench 
 
 ### Sign-off cost
 
-Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a control block) and its CPU time, and `.ci/run` prints them per testbench through benches/cost.tcl. CI fails when a count is missing, when all runs together pass 7,500,000 iterations or when one run passes 800,000.
+Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a control block) and its CPU time, and `.ci/run` prints them for every run, then their sums per testbench, through benches/cost.tcl. CI fails when a count is missing, when all runs together pass 7,500,000 iterations or when one run passes 800,000.
 
 | testbench | runs | iterations | largest run | CPU |
 |---|---|---|---|---|
