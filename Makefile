@@ -1,14 +1,15 @@
 SHELL := /bin/bash
 CELLS := detector amplifier comparator trim_dac bias_mirrors
+DRAWN := detector amplifier
 BUILD := build
 # The decode and threshold testbenches run two ngspice sessions each.
 JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 comma := ,
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist receiver logic test check decode mismatch-decode release-sweep crossings rt-temperature rt-noise clean
+.PHONY: all netlist receiver layout layout-plots match logic test check decode mismatch-decode release-sweep crossings kickback rt-temperature rt-noise clean
 
-all: netlist logic
+all: netlist layout logic
 
 # NETLISTS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -17,6 +18,25 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc tcl/rfmos.tcl tcl/rf_devic
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { cat $(BUILD)/xschem/$*.log; echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic exits 0 after an error in a script, so the GDS is removed first and must be written again.
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# Pictures of the drawn blocks for the documents, committed.
+layout-plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# The match is frozen at the schematic estimate; this remakes it from the schematic
+# with its estimated wire loads put back, and must give the committed file again.
+match: $(BUILD)/xschem/detector.spice
+	tclsh tcl/match.tcl
 
 receiver: tcl/receiver.spice
 
@@ -37,15 +57,16 @@ test: netlist logic
 	tclsh tests/cost.test
 
 # Committed generated files must equal what their generators write now.
-check: test
+# Every configuration in signoff/ is run, each to its verdict, before the target fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test layout
 	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
-	@tmp=$$(mktemp -d) && trap 'rm -rf $$tmp' EXIT && tclsh tcl/match.tcl $$tmp/rf_match.inc && diff -u benches/rf_match.inc $$tmp/rf_match.inc \
-	  || { echo "benches/rf_match.inc is not what tcl/match.tcl writes"; exit 1; }
 	for config in sweeps/*.toml; do signoff validate $$config || exit 1; done
-	signoff run -j $(JOBS) signoff/tidewake.toml
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # MAIN JOB
-decode: netlist logic
+decode: netlist layout logic
 	signoff sim signoff/tidewake.toml decode --corner tt
 	@cat $(BUILD)/signoff/tidewake.sim.decode/spec/decode/tt/command.log
 
@@ -65,20 +86,25 @@ endef
 # The corner where the release sweep was worst
 MISMATCH_CORNER ?= ss_cold
 
-mismatch-decode: ABOUT = the output of signoff sim of the decode testbench at $(MISMATCH_CORNER) on the schematic netlists, with the row decode_mismatch of sweeps/tidewake-mismatch.toml
-mismatch-decode: netlist logic
+mismatch-decode: ABOUT = the output of signoff sim of the decode testbench at $(MISMATCH_CORNER) with the detector and amplifier extracted, with the row decode_mismatch of sweeps/tidewake-mismatch.toml
+mismatch-decode: netlist layout logic
 	$(call record,mismatch_decode,signoff sim -j $(JOBS) sweeps/tidewake-mismatch.toml decode --corner $(MISMATCH_CORNER))
 
 RELEASE_CORNERS ?= tt,ss_cold,ff_hot
-release-sweep: ABOUT = the output of signoff sim of the decode testbench at $(RELEASE_CORNERS) on the schematic netlists, with the row release_mismatch of sweeps/tidewake-release.toml
-release-sweep: netlist logic
+release-sweep: ABOUT = the output of signoff sim of the decode testbench at $(RELEASE_CORNERS) with the detector and amplifier extracted, with the row release_mismatch of sweeps/tidewake-release.toml
+release-sweep: netlist layout logic
 	$(call record,release_sweep_$(subst $(comma),_,$(RELEASE_CORNERS)),signoff sim -j $(JOBS) sweeps/tidewake-release.toml decode --corner $(RELEASE_CORNERS))
 
 # Each block's shortest testbenches at the crossings of sweeps/tidewake-crossings.toml,
 # and the decode testbench, which holds the release row, at the two hot ones.
-crossings: ABOUT = the output of signoff sim at the crossings of sweeps/tidewake-crossings.toml on the schematic netlists: s11 (detector), stability (amplifier), calibration (comparator, trim DAC and logic), supply and startup (bias mirrors and the whole receiver) at all three crossings, then decode at the two hot ones
-crossings: netlist logic
+crossings: ABOUT = the output of signoff sim at the crossings of sweeps/tidewake-crossings.toml with the detector and amplifier extracted: s11 (detector), stability (amplifier), calibration (comparator, trim DAC and logic), supply and startup (bias mirrors and the whole receiver) at all three crossings, then decode at the two hot ones
+crossings: netlist layout logic
 	$(call record,crossings,signoff sim -j $(JOBS) sweeps/tidewake-crossings.toml s11 stability calibration supply startup --corner ss_cold_passives_low$(comma)ff_hot_low_supply$(comma)ss_hot_passives_high --samples 0; blocks=$$?; signoff sim -j $(JOBS) sweeps/tidewake-crossings.toml decode --corner ff_hot_low_supply$(comma)ss_hot_passives_high --samples 0 && exit $$blocks)
+
+# The comparator's kick on amp_out and ref_in, for the balancing capacitor on ref_in
+kickback: ABOUT = the output of signoff sim of sweeps/kickback.sp and of the calibration testbench, whose flip code shows the balance, at every corner with the detector and amplifier extracted
+kickback: netlist layout logic
+	$(call record,kickback,signoff sim -j $(JOBS) sweeps/tidewake-kickback.toml kickback calibration --corner tt$(comma)ss_cold$(comma)ff_hot)
 
 # ngspice drops the temperature coefficient of res_xhigh_po, so the threshold at
 # ss_cold is run again with Rt lengthened to the body resistance that the kit's
@@ -87,7 +113,7 @@ crossings: netlist logic
 # to 433.22 um and the drawn L to 433.28 um.
 RT_COLD_LENGTH := 433.28
 rt-temperature: ABOUT = the output of signoff sim of the threshold testbench at ss_cold over its 20 mismatch samples, with Rt lengthened from L = 406 um to $(RT_COLD_LENGTH) um in a copy of the leaf netlists
-rt-temperature: netlist logic
+rt-temperature: netlist layout logic
 	rm -rf $(BUILD)/rt_cold && mkdir -p $(BUILD)/rt_cold && cp $(BUILD)/xschem/*.spice $(BUILD)/rt_cold/
 	sed -i 's/^\(XRT .* L=\)406 /\1$(RT_COLD_LENGTH) /' $(BUILD)/rt_cold/trim_dac.spice
 	grep -q '^XRT .* L=$(RT_COLD_LENGTH) ' $(BUILD)/rt_cold/trim_dac.spice

@@ -28,22 +28,25 @@ xlogic clk rst_n start data trim4 trim3 trim2 trim1 trim0 done saturated vdd 0 c
 .control
 set num_threads=1
 save v(start) v(done) v(saturated) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5n 40u
+* The search of 28 cycles raises done at 30.5 us; the steps follow the threshold testbench.
+tran 10n 34u 0 200n
 let half = supply / 2
 meas tran start_time when v(start)=$&half rise=1
 meas tran done_time when v(done)=$&half rise=1
 let cycles = floor((done_time - start_time) * 1e6 + 0.5)
 
 * CODE AFTER DONE
-meas tran level4 find v(trim4) at=39.5u
-meas tran level3 find v(trim3) at=39.5u
-meas tran level2 find v(trim2) at=39.5u
-meas tran level1 find v(trim1) at=39.5u
-meas tran level0 find v(trim0) at=39.5u
-meas tran saturated_level find v(saturated) at=39.5u
+meas tran level4 find v(trim4) at=33.5u
+meas tran level3 find v(trim3) at=33.5u
+meas tran level2 find v(trim2) at=33.5u
+meas tran level1 find v(trim1) at=33.5u
+meas tran level0 find v(trim0) at=33.5u
+meas tran saturated_level find v(saturated) at=33.5u
 let code = 16 * floor(level4 / supply + 0.5) + 8 * floor(level3 / supply + 0.5) + 4 * floor(level2 / supply + 0.5) + 2 * floor(level1 / supply + 0.5) + floor(level0 / supply + 0.5)
+let saturated = floor(saturated_level / supply + 0.5)
 print cycles
 print code
+print saturated
 
 * A saturated search hides the flip code behind the clamp, so it is printed only when in range.
 if saturated_level < half

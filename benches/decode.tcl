@@ -11,7 +11,6 @@ set bit_time 4e-6
 set period 1e-6
 set carrier 915e6
 set power_dbm -45.0
-set weak_dbm -52.0
 set edge 20e-9
 set gain 20.0
 
@@ -37,12 +36,6 @@ proc receiver_deck {dbm envelope first_edge code saved stop measures} {
         {*}$measures
     return $lines
 }
-
-# DETECTOR STEP AT -52 dBm
-# A short record at the nominal code beside the calibration. The carrier starts
-# 0.2 us after the operating point and det_out has settled 0.8 us later.
-set weak_run [bench::start detector_step [receiver_deck $weak_dbm {0 0 0.2u 0 0.22u 1} 0.5e-6 21 v(xrx.det_out) 1.25e-6 \
-    [list ".meas tran det_off avg v(xrx.det_out) from=0 to=0.19u" ".meas tran det_on avg v(xrx.det_out) from=1.0u to=1.2u"]]]
 
 # CALIBRATION
 set calibration_run [bench::start calibration [list {*}[bench::models] {*}[bench::deck_body benches/calibration.sp]]]
@@ -70,6 +63,13 @@ set release_at [expr {$lead + $bit_time + $edge + 1.5e-6}]
 set release_measures [list \
     [format ".meas tran output_lead find v(xrx.xbb.amp_out) at=%.9g" [expr {$release_at - 6 * $period}]] \
     [format ".meas tran output_release find v(xrx.xbb.amp_out) at=%.9g" $release_at]]
+
+# DETECTOR STEP AT -45 dBm
+# det_out averaged over the last clock period of the lead and of the first bit,
+# with the amplifier's input as its load.
+set step_measures [list \
+    [format ".meas tran det_lead avg v(xrx.det_out) from=%.9g to=%.9g" [expr {$lead - $period}] $lead] \
+    [format ".meas tran det_bit avg v(xrx.det_out) from=%.9g to=%.9g" [expr {$lead + $bit_time - $period}] [expr {$lead + $bit_time}]]]
 
 # TWO CLOCK PHASES
 # The sample nearest mid-bit lies 1.55 us or 2.45 us into the bit, the two ends
@@ -99,16 +99,14 @@ foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
     set stop [expr {[lindex $edges end 1] + 0.5 * $period + 50e-9}]
     set saved v(data)
     if {$phase eq "early"} {
-        lappend measures {*}$release_measures
-        lappend saved v(xrx.xbb.amp_out)
+        lappend measures {*}$release_measures {*}$step_measures
+        lappend saved v(xrx.xbb.amp_out) v(xrx.det_out)
     }
     dict set decks $phase [receiver_deck $power_dbm $envelope $first_edge $code $saved $stop $measures]
     dict set judged $phase [list $names $expected]
 }
 
-# The late phase waits for the short record, so that no more than two sessions run at once.
 set early_run [bench::start decode_early [dict get $decks early]]
-set weak [measure::read_values [bench::finish $weak_run] {det_off det_on}]
 set late_run [bench::start decode_late [dict get $decks late]]
 
 # JUDGING
@@ -127,11 +125,11 @@ foreach {phase run} [list early $early_run late $late_run] {
     puts "bit_errors_$phase = $errors"
     incr total $errors
     if {$phase eq "early"} {
-        set release [measure::read_values $text {output_lead output_release}]
+        set release [measure::read_values $text {output_lead output_release det_lead det_bit}]
     }
 }
 puts "bit_errors = $total"
 
 # Referred to the amplifier input by the design gain
 puts [format "release_mv = %.4f" [expr {1e3 * abs([dict get $release output_release] - [dict get $release output_lead]) / $gain}]]
-puts [format "detector_step_52dbm_mv = %.3f" [expr {1e3 * ([dict get $weak det_off] - [dict get $weak det_on])}]]
+puts [format "detector_step_45dbm_mv = %.3f" [expr {1e3 * ([dict get $release det_lead] - [dict get $release det_bit])}]]

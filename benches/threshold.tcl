@@ -20,16 +20,16 @@ set step_at 1.0e-6
 set step_length 0.6e-6
 set settle 0.5e-6
 set trial_stop 1.95e-6
-set search_bits 7
 
 # SEARCH RANGES
-# The search tries lowest + c * resolution for codes c from 1 to 127, in mV. The
-# held range covers the trim window with room on both sides, and its operating
-# point record stands for a step of zero. The untrimmed range covers more than
-# the trim range, since an untrimmed sample sits anywhere in it.
+# The search tries lowest + c * resolution for codes c from 1 to 2^bits - 1, in
+# mV. The held range covers the trim window with room on both sides, and its
+# operating point record stands for a step of zero. The untrimmed range covers
+# the spread of the untrimmed samples at the coarser resolution that a spread
+# needs, which saves two trials a sample.
 array set range {
-    held      {0.0 0.05}
-    untrimmed {-3.2 0.1}
+    held      {0.0 0.05 7}
+    untrimmed {0.0 0.2 5}
 }
 
 # MEANS
@@ -103,8 +103,8 @@ proc calibration_deck {end} {
 # alone on the same nets: without them the simulated comparator decides up to
 # 0.3 mV (input referred) apart at reltol=1e-4.
 proc search_deck {label code} {
-    global range step_at step_length settle trial_stop search_bits
-    lassign $range($label) lowest resolution
+    global range step_at step_length settle trial_stop
+    lassign $range($label) lowest resolution search_bits
     set lines [receiver_lines]
     lappend lines \
         {*}[bench::static_code $code {{vdig}}] \
@@ -170,7 +170,8 @@ proc code_of {values prefix} {
 }
 
 proc trial_names {label} {
-    global search_bits
+    global range
+    set search_bits [lindex $range($label) 2]
     set names {}
     for {set trial [expr {$label eq "held" ? 0 : 1}]} {$trial <= $search_bits} {incr trial} {
         lappend names applied$trial decision$trial

@@ -48,13 +48,11 @@ T {strong pull-up sets a high threshold} 1100 384 0 0 0.2 0.2 {}
 T {weak pull-down limits the crowbar current} 1100 504 0 0 0.2 0.2 {}
 T {second inverter gives a clean edge} 1460 384 0 0 0.2 0.2 {}
 T {second inverter gives a clean edge} 1460 504 0 0 0.2 0.2 {}
-T {Cw_* are estimated wire loads} 1560 560 0 0 0.2 0.2 {}
 N -1080 -700 -980 -700 {lab=vdd}
 N -1080 -580 -980 -580 {lab=vdd}
 N -1080 -760 -1080 -730 {lab=vdd}
 N -1080 -670 -1080 -640 {lab=xbr}
 N -1080 -640 -1080 -610 {lab=xbr}
-N -1080 -640 -880 -640 {lab=xbr}
 N -1120 -700 -1140 -700 {lab=ibias_replica}
 N -1140 -700 -1140 -580 {lab=ibias_replica}
 N -1140 -580 -1140 -500 {lab=ibias_replica}
@@ -67,7 +65,6 @@ N -720 -580 -620 -580 {lab=vdd}
 N -720 -760 -720 -730 {lab=vdd}
 N -720 -670 -720 -640 {lab=xb}
 N -720 -640 -720 -610 {lab=xb}
-N -720 -640 -520 -640 {lab=xb}
 N -760 -700 -780 -700 {lab=ibias_main}
 N -780 -700 -780 -580 {lab=ibias_main}
 N -780 -580 -780 -450 {lab=ibias_main}
@@ -85,15 +82,13 @@ N -280 -610 -280 -700 {lab=gp}
 N 40 -610 40 -700 {lab=gp}
 N -1360 -130 70 -130 {lab=amp_in}
 N -280 -700 40 -700 {lab=gp}
-N 40 -700 240 -700 {lab=gp}
-N 240 -700 360 -700 {lab=gp}
+N 40 -700 360 -700 {lab=gp}
 N 360 -700 1220 -700 {lab=gp}
 N 360 -700 360 -450 {lab=gp}
 N 360 -390 360 -130 {lab=gn}
 N 130 -130 360 -130 {lab=gn}
 N 360 -130 480 -130 {lab=gn}
-N 480 -130 1100 -130 {lab=gn}
-N 1100 -130 1220 -130 {lab=gn}
+N 480 -130 1220 -130 {lab=gn}
 N 780 -380 880 -380 {lab=vss}
 N 1060 -380 1160 -380 {lab=vss}
 N 540 -410 540 -460 {lab=amp_out}
@@ -109,7 +104,6 @@ N 780 -350 780 -300 {lab=gn}
 N 1060 -350 1060 -300 {lab=gn}
 N 480 -130 480 -300 {lab=gn}
 N 480 -300 540 -300 {lab=gn}
-N 1100 -70 1100 -40 {lab=vss}
 N 1260 -700 1360 -700 {lab=vdd}
 N 1260 -580 1360 -580 {lab=vdd}
 N 1260 -250 1360 -250 {lab=vss}
@@ -117,15 +111,12 @@ N 1260 -130 1360 -130 {lab=vss}
 N 1260 -760 1260 -730 {lab=vdd}
 N 1260 -670 1260 -640 {lab=xp}
 N 1260 -640 1260 -610 {lab=xp}
-N 1260 -640 1460 -640 {lab=xp}
 N 1260 -550 1260 -460 {lab=amp_out}
 N 1260 -460 1260 -420 {lab=amp_out}
 N 1260 -420 1260 -280 {lab=amp_out}
 N 1260 -420 1560 -420 {lab=amp_out}
 N 1260 -220 1260 -190 {lab=zn}
 N 1260 -190 1260 -160 {lab=zn}
-N 1260 -190 1460 -190 {lab=zn}
-N 1460 -130 1460 -40 {lab=vss}
 N 1260 -100 1260 -40 {lab=vss}
 N 1760 -700 1860 -700 {lab=vdd}
 N 1760 -580 1860 -580 {lab=vdd}
@@ -134,7 +125,6 @@ N 1760 -130 1860 -130 {lab=vss}
 N 1760 -760 1760 -730 {lab=vdd}
 N 1760 -670 1760 -640 {lab=xr}
 N 1760 -640 1760 -610 {lab=xr}
-N 1760 -640 1960 -640 {lab=xr}
 N 1720 -700 1700 -700 {lab=ibias_replica}
 N 1700 -700 1700 -580 {lab=ibias_replica}
 N 1700 -580 1720 -580 {lab=ibias_replica}
@@ -149,17 +139,12 @@ N 1700 -130 1720 -130 {lab=ref}
 N 1700 -250 1720 -250 {lab=ref}
 N 1760 -220 1760 -190 {lab=zr}
 N 1760 -190 1760 -160 {lab=zr}
-N 1760 -190 1960 -190 {lab=zr}
-N 1960 -130 1960 -40 {lab=vss}
 N 1760 -100 1760 -40 {lab=vss}
 N -1360 -760 -1080 -760 {lab=vdd}
 N -1080 -760 -720 -760 {lab=vdd}
 N -720 -760 1260 -760 {lab=vdd}
 N 1260 -760 1760 -760 {lab=vdd}
-N 1100 -40 1260 -40 {lab=vss}
-N 1260 -40 1460 -40 {lab=vss}
-N 1460 -40 1760 -40 {lab=vss}
-N 1760 -40 1960 -40 {lab=vss}
+N 1260 -40 1760 -40 {lab=vss}
 N -1020 200 -1120 200 {lab=vdd}
 N -680 200 -580 200 {lab=vdd}
 N -330 200 -230 200 {lab=vdd}
@@ -190,7 +175,6 @@ N -680 360 -680 390 {lab=vctln}
 N -720 420 -740 420 {lab=vctln}
 N -740 420 -740 360 {lab=vctln}
 N -740 360 -680 360 {lab=vctln}
-N -680 300 -820 300 {lab=vctln}
 N -680 450 -680 480 {lab=ref}
 N -330 230 -330 280 {lab=nfb}
 N -330 280 -330 360 {lab=nfb}
@@ -200,7 +184,6 @@ N -370 480 -390 480 {lab=nfb}
 N -390 480 -390 420 {lab=nfb}
 N -390 420 -330 420 {lab=nfb}
 N -330 360 -120 360 {lab=nfb}
-N -330 280 -470 280 {lab=nfb}
 N -330 510 -330 640 {lab=vss}
 N -80 170 -80 140 {lab=ibias_main}
 N -120 200 -140 200 {lab=vctlp}
@@ -209,12 +192,10 @@ N -140 260 -80 260 {lab=vctlp}
 N -80 230 -80 260 {lab=vctlp}
 N -80 260 -80 300 {lab=vctlp}
 N -80 300 -80 330 {lab=vctlp}
-N -80 300 140 300 {lab=vctlp}
 N -80 390 -80 640 {lab=vss}
 N -1120 260 -1120 310 {lab=ibias_feedback}
 N -1120 370 -1120 400 {lab=sb}
 N -1120 400 -1120 430 {lab=sb}
-N -1120 400 -920 400 {lab=sb}
 N -1120 490 -1120 640 {lab=vss}
 N 520 200 620 200 {lab=vdd}
 N 520 320 620 320 {lab=vdd}
@@ -224,14 +205,11 @@ N 460 200 460 320 {lab=ibias_main}
 N 460 320 480 320 {lab=ibias_main}
 N 520 230 520 260 {lab=tm1}
 N 520 260 520 290 {lab=tm1}
-N 520 260 760 260 {lab=tm1}
 N 520 350 520 420 {lab=por}
 N 520 420 740 420 {lab=por}
-N 740 420 900 420 {lab=por}
-N 900 420 1020 420 {lab=por}
+N 740 420 1020 420 {lab=por}
 N 740 420 740 450 {lab=por}
 N 740 510 740 640 {lab=vss}
-N 900 480 900 640 {lab=vss}
 N 1080 360 1180 360 {lab=vdd}
 N 1080 480 1180 480 {lab=vss}
 N 1440 360 1540 360 {lab=vdd}
@@ -242,18 +220,14 @@ N 1020 420 1020 480 {lab=por}
 N 1020 480 1040 480 {lab=por}
 N 1080 390 1080 420 {lab=start}
 N 1080 420 1080 450 {lab=start}
-N 1080 420 1280 420 {lab=start}
-N 1280 420 1380 420 {lab=start}
+N 1080 420 1380 420 {lab=start}
 N 1400 360 1380 360 {lab=start}
 N 1380 360 1380 420 {lab=start}
 N 1380 420 1380 480 {lab=start}
 N 1380 480 1400 480 {lab=start}
-N 1280 480 1280 640 {lab=vss}
 N 1440 390 1440 420 {lab=startb}
 N 1440 420 1440 450 {lab=startb}
-N 1440 420 1640 420 {lab=startb}
-N 1640 420 1760 420 {lab=startb}
-N 1640 480 1640 640 {lab=vss}
+N 1440 420 1760 420 {lab=startb}
 N 1080 330 1080 300 {lab=vdd}
 N 1440 330 1440 300 {lab=vdd}
 N 1080 510 1080 640 {lab=vss}
@@ -262,11 +236,8 @@ N -1360 640 -1120 640 {lab=vss}
 N -1120 640 -330 640 {lab=vss}
 N -330 640 -80 640 {lab=vss}
 N -80 640 740 640 {lab=vss}
-N 740 640 900 640 {lab=vss}
-N 900 640 1080 640 {lab=vss}
-N 1080 640 1280 640 {lab=vss}
-N 1280 640 1440 640 {lab=vss}
-N 1440 640 1640 640 {lab=vss}
+N 740 640 1080 640 {lab=vss}
+N 1080 640 1440 640 {lab=vss}
 C {devices/ipin.sym} -1360 -130 0 0 {name=p1 lab=amp_in}
 C {devices/opin.sym} 1560 -420 0 0 {name=p2 lab=amp_out}
 C {devices/opin.sym} 2060 -420 0 0 {name=p3 lab=ref}
@@ -281,18 +252,14 @@ C {devices/lab_pin.sym} -980 -700 0 1 {name=l1 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 -580 0 0 {name=MPDR2 L=0.7 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -980 -580 0 1 {name=l2 lab=vdd}
-C {devices/capa.sym} -880 -610 0 0 {name=Cw_xbr m=1 value=1f}
-C {devices/lab_wire.sym} -980 -640 0 0 {name=l3 lab=xbr}
-C {devices/lab_pin.sym} -880 -580 0 1 {name=l4 lab=vss}
+C {devices/lab_wire.sym} -1080 -640 0 0 {name=l3 lab=xbr}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -740 -700 0 0 {name=MPD1 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -620 -700 0 1 {name=l5 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -740 -580 0 0 {name=MPD2 L=0.7 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -620 -580 0 1 {name=l6 lab=vdd}
-C {devices/capa.sym} -520 -610 0 0 {name=Cw_xb m=1 value=1f}
-C {devices/lab_wire.sym} -620 -640 0 0 {name=l7 lab=xb}
-C {devices/lab_pin.sym} -520 -580 0 1 {name=l8 lab=vss}
+C {devices/lab_wire.sym} -720 -640 0 0 {name=l7 lab=xb}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -580 0 0 {name=MRP[6:1] L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -180 -580 0 1 {name=l9 lab=vdd}
@@ -304,19 +271,16 @@ C {devices/lab_pin.sym} 0 -580 0 0 {name=l12 lab=startb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -130 1 0 {name=CIN[20:1] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -420 0 0 {name=CC[8:1] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 700 -700 0 0 {name=l13 lab=gp}
-C {devices/capa.sym} 240 -670 0 0 {name=Cw_gp m=1 value=2f}
-C {devices/lab_pin.sym} 240 -640 0 1 {name=l14 lab=vss}
 C {devices/lab_wire.sym} 800 -130 0 0 {name=l15 lab=gn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -380 2 1 {name=CF model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -380 0 0 {name=MSF L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 880 -380 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -380 2 1 {name=MRF L=2.1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -380 2 1 {name=MRF L=1.7 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1160 -380 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 740 -380 0 0 {name=l18 lab=start}
 C {devices/lab_pin.sym} 1020 -380 0 0 {name=l19 lab=vctln}
-C {devices/capa.sym} 1100 -100 0 0 {name=Cw_gn m=1 value=2f}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -700 0 0 {name=MP1[4:1] L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -700 0 1 {name=l20 lab=vdd}
@@ -329,11 +293,8 @@ C {devices/lab_pin.sym} 1360 -250 0 1 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -130 0 0 {name=MN1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -130 0 1 {name=l23 lab=vss}
-C {devices/capa.sym} 1460 -610 0 0 {name=Cw_xp m=1 value=1f}
-C {devices/lab_wire.sym} 1360 -640 0 0 {name=l24 lab=xp}
-C {devices/lab_pin.sym} 1460 -580 0 1 {name=l25 lab=vss}
-C {devices/capa.sym} 1460 -160 0 0 {name=Cw_zn m=1 value=1f}
-C {devices/lab_wire.sym} 1360 -190 0 0 {name=l26 lab=zn}
+C {devices/lab_wire.sym} 1260 -640 0 0 {name=l24 lab=xp}
+C {devices/lab_wire.sym} 1260 -190 0 0 {name=l26 lab=zn}
 C {devices/lab_pin.sym} 1220 -580 0 0 {name=l27 lab=ibias_main}
 C {devices/lab_pin.sym} 1220 -250 0 0 {name=l28 lab=ref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -700 0 0 {name=MPR1[4:1] L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -348,13 +309,10 @@ C {devices/lab_pin.sym} 1860 -250 0 1 {name=l31 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -130 0 0 {name=MNR1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1860 -130 0 1 {name=l32 lab=vss}
-C {devices/capa.sym} 1960 -610 0 0 {name=Cw_xr m=1 value=1f}
-C {devices/lab_wire.sym} 1860 -640 0 0 {name=l33 lab=xr}
-C {devices/lab_pin.sym} 1960 -580 0 1 {name=l34 lab=vss}
+C {devices/lab_wire.sym} 1760 -640 0 0 {name=l33 lab=xr}
 C {devices/lab_pin.sym} 1700 -700 0 0 {name=l35 lab=ibias_replica}
-C {devices/capa.sym} 1960 -160 0 0 {name=Cw_zr m=1 value=1f}
-C {devices/lab_wire.sym} 1860 -190 0 0 {name=l36 lab=zr}
-C {devices/lab_pin.sym} 1960 -40 0 1 {name=l37 lab=vss}
+C {devices/lab_wire.sym} 1760 -190 0 0 {name=l36 lab=zr}
+C {devices/lab_pin.sym} 1760 -40 0 1 {name=l37 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 200 0 1 {name=MQF L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -1120 200 0 0 {name=l38 lab=vdd}
@@ -385,21 +343,13 @@ C {devices/lab_pin.sym} -1020 460 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} -1020 140 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} -680 140 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} -330 140 0 0 {name=l49 lab=vdd}
-C {devices/capa.sym} -820 330 0 0 {name=Cw_vctln m=1 value=1f}
-C {devices/lab_wire.sym} -750 300 0 0 {name=l50 lab=vctln}
-C {devices/lab_pin.sym} -820 360 0 1 {name=l51 lab=vss}
+C {devices/lab_wire.sym} -680 300 0 0 {name=l50 lab=vctln}
 C {devices/lab_pin.sym} -680 480 0 0 {name=l52 lab=ref}
-C {devices/capa.sym} -470 310 0 0 {name=Cw_nfb m=1 value=1f}
-C {devices/lab_wire.sym} -400 280 0 0 {name=l53 lab=nfb}
-C {devices/lab_pin.sym} -470 340 0 1 {name=l54 lab=vss}
+C {devices/lab_wire.sym} -330 280 0 0 {name=l53 lab=nfb}
 C {devices/lab_pin.sym} -80 140 0 0 {name=l55 lab=ibias_main}
-C {devices/capa.sym} 140 330 0 0 {name=Cw_vctlp m=1 value=1f}
-C {devices/lab_wire.sym} 30 300 0 0 {name=l56 lab=vctlp}
-C {devices/lab_pin.sym} 140 360 0 1 {name=l57 lab=vss}
+C {devices/lab_wire.sym} -80 300 0 0 {name=l56 lab=vctlp}
 C {devices/lab_pin.sym} -1160 340 0 0 {name=l58 lab=start}
-C {devices/capa.sym} -920 430 0 0 {name=Cw_sb m=1 value=1f}
-C {devices/lab_wire.sym} -1020 400 0 0 {name=l59 lab=sb}
-C {devices/lab_pin.sym} -920 460 0 1 {name=l60 lab=vss}
+C {devices/lab_wire.sym} -1120 400 0 0 {name=l59 lab=sb}
 C {devices/lab_pin.sym} -1160 460 0 0 {name=l61 lab=ref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 200 0 0 {name=MST1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -409,11 +359,8 @@ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 520 140 0 0 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l65 lab=ibias_main}
-C {devices/capa.sym} 760 290 0 0 {name=Cw_tm1 m=1 value=1f}
-C {devices/lab_wire.sym} 640 260 0 0 {name=l66 lab=tm1}
-C {devices/lab_pin.sym} 760 320 0 1 {name=l67 lab=vss}
+C {devices/lab_wire.sym} 520 260 0 0 {name=l66 lab=tm1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 480 0 0 {name=CT[10:1] model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/capa.sym} 900 450 0 0 {name=Cw_por m=1 value=1f}
 C {devices/lab_wire.sym} 640 420 0 0 {name=l68 lab=por}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 360 0 0 {name=MIP L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -427,9 +374,7 @@ C {devices/lab_pin.sym} 1540 360 0 1 {name=l71 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 480 0 0 {name=MIM L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1540 480 0 1 {name=l72 lab=vss}
-C {devices/capa.sym} 1280 450 0 0 {name=Cw_start m=1 value=1f}
 C {devices/lab_wire.sym} 1180 420 0 0 {name=l73 lab=start}
-C {devices/capa.sym} 1640 450 0 0 {name=Cw_startb m=1 value=1f}
 C {devices/lab_pin.sym} 1760 420 0 1 {name=l74 lab=startb}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1440 300 0 0 {name=l76 lab=vdd}

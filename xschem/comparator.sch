@@ -51,7 +51,7 @@ estimate} 175 570 0 0 0.2 0.2 {}
 T {small tail,
 speed is ample} 12 -410 0 0 0.2 0.2 {}
 T {PMOS pair for 0.35 V inputs} -260 -305 0 1 0.2 0.2 {}
-T {small gate area limits kickback} 300 -305 0 0 0.2 0.2 {}
+T {0.6 um2 keeps offset inside trim range} 300 -305 0 0 0.2 0.2 {}
 T {latch PMOS,
 minimum size} -212 -72 0 1 0.2 0.2 {}
 T {latch PMOS,
@@ -273,10 +273,10 @@ C {devices/iopin.sym} -700 -660 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -700 650 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -440 0 0 {name=MT L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -280 0 0 {name=M1 L=0.3 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -280 0 1 {name=M2 L=0.3 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -280 0 0 {name=M1 L=0.6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -280 0 1 {name=M2 L=0.6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -100 0 1 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

@@ -23,12 +23,6 @@ at the replica level} 650 -245 0 0 0.2 0.2 {}
 T {7 units source (1 - k) I} 650 -445 0 0 0.2 0.2 {}
 T {7 diode units carry k I,
 k = 0.5} 1060 -445 0 0 0.2 0.2 {}
-T {wire load
-estimate} 815 -130 0 0 0.2 0.2 {}
-T {wire load
-estimate} 435 -200 0 0 0.2 0.2 {}
-T {wire load
-estimate} 535 0 0 0 0.2 0.2 {}
 N 20 -480 -20 -480 {lab=vdd}
 N 260 -480 300 -480 {lab=vdd}
 N 260 -280 220 -280 {lab=vss}
@@ -50,13 +44,10 @@ N 60 -180 260 -180 {lab=rf_bias}
 N 60 -180 60 -150 {lab=rf_bias}
 N 640 -80 680 -80 {lab=vss}
 N 640 -280 680 -280 {lab=vss}
-N 440 -80 520 -80 {lab=rf_gate}
-N 520 -80 600 -80 {lab=rf_gate}
+N 440 -80 600 -80 {lab=rf_gate}
 N 300 -280 320 -280 {lab=vcas}
-N 320 -280 420 -280 {lab=vcas}
-N 420 -280 600 -280 {lab=vcas}
-N 640 -250 640 -200 {lab=x}
-N 640 -200 640 -110 {lab=x}
+N 320 -280 600 -280 {lab=vcas}
+N 640 -250 640 -110 {lab=x}
 N 640 -480 680 -480 {lab=vdd}
 N 980 -480 940 -480 {lab=vdd}
 N 640 -450 640 -400 {lab=det_out}
@@ -68,10 +59,6 @@ N 980 -450 980 -400 {lab=det_out}
 N 1020 -480 1040 -480 {lab=det_out}
 N 1040 -480 1040 -400 {lab=det_out}
 N 600 -480 560 -480 {lab=ibias}
-N 640 -200 800 -200 {lab=x}
-N 800 -200 800 -180 {lab=x}
-N 420 -280 420 -250 {lab=vcas}
-N 520 -80 520 -50 {lab=rf_gate}
 N -200 -560 20 -560 {lab=vdd}
 N 20 -560 260 -560 {lab=vdd}
 N 260 -560 640 -560 {lab=vdd}
@@ -82,14 +69,10 @@ N 640 -510 640 -560 {lab=vdd}
 N 980 -510 980 -560 {lab=vdd}
 N -200 40 60 40 {lab=vss}
 N 60 40 260 40 {lab=vss}
-N 260 40 520 40 {lab=vss}
-N 520 40 640 40 {lab=vss}
-N 640 40 800 40 {lab=vss}
+N 260 40 640 40 {lab=vss}
 N 60 -90 60 40 {lab=vss}
 N 260 -50 260 40 {lab=vss}
-N 520 10 520 40 {lab=vss}
 N 640 -50 640 40 {lab=vss}
-N 800 -120 800 40 {lab=vss}
 C {devices/ipin.sym} 440 -80 0 0 {name=p1 lab=rf_gate}
 C {devices/iopin.sym} -200 -180 0 1 {name=p2 lab=rf_bias}
 C {devices/iopin.sym} -200 -400 0 1 {name=p3 lab=ibias}
@@ -117,9 +100,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 620 -480 0 0 {name=MPS[7:1] L=0.4 W=4 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 1 {name=MPD[7:1] L=0.4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/capa.sym} 800 -150 0 0 {name=Cw_x m=1 value=2f}
-C {devices/capa.sym} 420 -220 0 0 {name=Cw_vcas m=1 value=2f}
-C {devices/capa.sym} 520 -20 0 0 {name=Cw_rf_gate m=1 value=2f}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -480 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -280 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -130,5 +110,4 @@ C {devices/lab_pin.sym} 680 -480 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -480 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 560 -480 0 0 {name=l9 sig_type=std_logic lab=ibias}
 C {devices/lab_wire.sym} 500 -280 0 0 {name=l10 sig_type=std_logic lab=vcas}
-C {devices/lab_wire.sym} 740 -200 0 0 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 420 -190 3 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 640 -170 3 0 {name=l11 sig_type=std_logic lab=x}

@@ -56,8 +56,8 @@ T {minimum size, static logic} 3860 140 0 0 0.2 0.2 {}
 T {OUTPUT} 4560 -300 0 0 0.4 0.4 {}
 T {about 3 Mohm,
 6 mV per unit} 4620 -110 0 0 0.2 0.2 {}
-T {matches the amp_out load
-against kickback} 4760 -70 0 0 0.2 0.2 {}
+T {balances kickback, flip code
+10 at every corner, extracted} 4760 -70 0 0 0.2 0.2 {}
 T {Cw_ capacitors are wire load estimates.} 160 440 0 0 0.2 0.2 {}
 N 220 -510 220 -480 {lab=vdd}
 N 500 -510 500 -480 {lab=vdd}
@@ -450,5 +450,5 @@ C {devices/capa.sym} 4400 -70 0 0 {name=Cw_t0 m=1 value=1f}
 C {devices/lab_pin.sym} 4400 -40 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 4600 -170 0 0 {name=RT W=0.35 L=406 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4580 -170 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 -110 0 0 {name=CK model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 -110 0 0 {name=CK model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 -80 0 0 {name=l66 lab=vss}

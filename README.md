@@ -89,9 +89,15 @@ Two commands do all the set-up on a fresh machine of this kind:
 | command | what it does |
 |---|---|
 | `make decode` | the main job: builds the leaf netlists and the logic, then runs the receiver on the wake pattern at typical and prints the decoded bits |
-| `make check` | the tests: regenerated files against the committed ones, the procedure's, measurement code's and cost report's tests, then `signoff run` of the whole configuration |
+| `make check` | the tests: regenerated files against the committed ones, the procedure's, measurement code's and cost report's tests, the layouts of the drawn blocks, then `signoff run` of every configuration in signoff/ |
 
 .ci/run installs the Debian packages that these use (make, tcl, tcllib), calls `make check` and prints the cost report and signoff/pending.
+
+| target | what it does |
+|---|---|
+| `make layout` | runs Magic on layout/detector.tcl and layout/amplifier.tcl, which write build/layout/detector.gds and amplifier.gds |
+| `make layout-plots` | renders doc/detector_layout.png and doc/amplifier_layout.png from those GDS files with KLayout (layout/render.py) |
+| `make match` | writes benches/rf_match.inc again from the detector's schematic with its estimated wire loads put back; the match is frozen at that estimate, so this must give the committed file |
 
 Sweeps too long for CI are make targets whose records are committed under doc/records/. Alone on 8 cores, `make release-sweep` took 75 minutes for ss_cold and ff_hot, and `make mismatch-decode` 43 minutes.
 
@@ -102,8 +108,9 @@ Sweeps too long for CI are make targets whose records are committed under doc/re
 | `make crossings` | each block's shortest testbench at the crossings of sweeps/tidewake-crossings.toml, and decode at the hot ones |
 | `make rt-temperature` | the threshold testbench at ss_cold with Rt moved to 0 C |
 | `make rt-noise` | the noise run of Rt alone |
+| `make kickback` | the comparator's kick on amp_out and ref_in and the calibrated flip code at every corner, for the balancing MIM on ref_in |
 
-The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module in $PYTHON_EXE for the plots), Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Sources
 
@@ -113,13 +120,15 @@ The project needs these tools on PATH: ngspice 45, xschem, Icarus Verilog, tclsh
 | tcl/rfmos.tcl | the multifinger diffusion and gate-resistance procedure |
 | tcl/rf_devices.tcl | RF device sizes, read by the detector leaf and the receiver script |
 | tcl/receiver.tcl, tcl/receiver.spice | the receiver level and the netlist that it writes |
-| tcl/match.tcl, benches/rf_match.inc | the off-core match, computed once from the detector's input admittance at typical |
+| tcl/match.tcl, benches/rf_match.inc | the off-core match, computed once from the detector's input admittance at typical on the schematic estimate, and frozen |
+| layout/detector.tcl, layout/amplifier.tcl | the two drawn blocks, as Magic scripts that place the kit's device and MIM generators |
+| layout/render.py | the KLayout script that renders a drawn block to PNG |
 | rtl/calibration.sv | the start-up calibration logic |
 | benches/ | the testbenches named after the rows, the d_cosim wrapper of the logic, the deck runner (bench.tcl), the bit and threshold judging (measure.tcl) and the cost report (cost.tcl, cpu_time.tcl) |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| sweeps/ | the configurations of the sweeps outside CI, each the whole configuration plus its own rows or corners, and the noise deck of Rt |
-| tests/ | tests of the procedure, of the measurement code and of the cost report, with their cases |
-| doc/ | the design review, the design failures and the records of the sweeps outside CI |
+| signoff/ | the sign-off configurations (tidewake.toml for the receiver, detector.toml and amplifier.toml for the drawn blocks alone), the copy of the locked limits and the pending list |
+| sweeps/ | the configurations of the sweeps outside CI, each the whole configuration plus its own rows, corners or testbench, the noise deck of Rt and the kickback deck |
+| tests/ | tests of the procedure, of the measurement code and of the cost report, with their cases, and the patches of the planted faults (tests/faults/) |
+| doc/ | the design review, the design failures, the records of the sweeps outside CI and the layout pictures |
 
 ## Testbench conditions
 
