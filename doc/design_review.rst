@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it. The third holds the second round on the plan's later parts (the drawn core, the chain model, the hardened logic and the faults), and the last the repairs that a review of the first receiver asked for, each with the run that shows it.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it. The third holds the second round on the plan's later parts (the drawn core, the chain model, the hardened logic and the faults), the fourth the repairs that a review of the first receiver asked for, and the last the cases that the drawn core raised, each with the run that shows it.
 
 First review
 ------------
@@ -33,7 +33,7 @@ First review
    * - R5. A match centred on an assumed 20 fF misses when the real input is 15 or 25 fF.
      - moderate
      - L and Cs are computed by tcl/match.tcl from the detector's simulated input admittance at typical, then frozen.
-     - s11 bench prints s11_db and cin_ff at every corner.
+     - s11 bench prints s11_db and cin_ff at every corner, on the extracted detector since it was drawn, and the detector's own configuration holds S11 on the detector alone; the schematic estimate (doc/records/front_end_schematic.txt) against the extraction in the README, 8.98 against 9.55 fF at tt (CI run of 2026-12-25 on be6e81c).
    * - R6. The split load's diode share k is a small difference of two unrelated currents and spreads widely over mismatch.
      - moderate
      - The detector input is cascoded so its drain sits near the replica's. A servo was not built, because the release held over mismatch at every corner.
@@ -49,7 +49,7 @@ First review
    * - R9. CPU time adds up to 95 to 120 minutes.
      - moderate
      - Corners and samples run in parallel in signoff. Each threshold sample runs three ngspice sessions of one thread: a search of about 43 us, then the staircase at the code found, beside the staircase at the nominal code.
-     - the cost report of .ci/run, which fails CI past 7,500,000 Newton iterations in all or 800,000 in one run: 7,245,876 and 713,513 in the CI run of 2026-12-25 on commit 56a2c9e, whose wall time was 711 s on 8 cores.
+     - the cost report of .ci/run, which fails CI past 7,500,000 Newton iterations in all or 800,000 in one run: 7,266,375 and 705,335 in the CI run of 2026-12-25 on commit be6e81c, with the detector and amplifier extracted, whose wall time was 838 s on 8 cores.
 
 Second reading
 --------------
@@ -134,3 +134,34 @@ A review ran the first receiver's CI on a clean clone of a shared machine, where
    * - The crossings of the ranges were not run.
      - sweeps/tidewake-crossings.toml adds ss at 0 C with the passives low, ff at 70 C and 1.62 V with them high, and ss at 70 C and 1.62 V with them high. Every block's shortest testbench met its rows at all three (S11 -32.2 dB, phase margin 102 deg, start-up 545 us at worst), and decode met at the two hot ones with a release of 0.14 and 0.12 mV, so no crossing became a row.
      - make crossings, doc/records/crossings.txt.
+
+After the drawn core
+--------------------
+
+The detector and amplifier were drawn, extracted and put back into every row. Each case below was found in a run on the extraction and is shown by the run in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Repair
+     - Shown by
+   * - The first amplifier layout put 51 fF of wiring on amp_out, its dominant pole, and the bandwidth fell from 1.71 to 0.60 MHz.
+     - amp_out on two short metal 4 spines with empty tracks beside it and no shields along it; 19 fF remain, about half of it inside the devices.
+     - stability at every corner in both configurations: 1.02 MHz at worst.
+   * - The timer's nets coupled up to 9 fF into the picoampere feedback nodes and 0.4 fF into gn, so start-up took 1.47 ms at ss_cold.
+     - The timer's devices and tracks moved apart from the feedback control devices, with vss between them; the couplings left are under 0.2 fF, most of them inside the switches.
+     - startup row at every corner: 811 us at ss_cold; startup_budget in signoff/pending.
+   * - The drawn MIM units and gn's wiring lowered the high-pass corner to 1.37 kHz at ss_cold.
+     - MRF shortened from 2.1 to 1.7 um.
+     - stability prints highpass_hz: 1.58 kHz at ss_cold, 3.71 kHz at ff_hot.
+   * - With new mismatch draws one sample's offset passed the trim range, and its comparator decided 1 with no signal.
+     - The comparator's input pair enlarged from 0.15 to 0.6 um^2, halving the spread of the calibrated codes.
+     - threshold row over 20 samples at tt and ss_cold: codes 18 to 27; calibration_range at every corner.
+   * - The balancing MIM on ref_in no longer matched the kicks after these changes (flip code 11).
+     - Resized to 3.5 x 3.5 um.
+     - make kickback (doc/records/kickback.txt): flip code 10 at every corner.
+   * - The match must hold on the drawn detector without being computed again.
+     - benches/rf_match.inc stays as computed from the schematic estimate, and make match remakes it from that estimate only.
+     - s11 on the extracted detector: -21.2 dB at worst; the layout fault (rf_gate under the decoupling capacitor) fails it at every corner.

@@ -15,43 +15,79 @@ Every multifinger RF device takes its drain and source areas, perimeters and gat
 
 ## Results
 
-All figures come from `signoff run signoff/tidewake.toml` in the CI run of 2026-12-25 on a clean clone of commit 56a2c9e, on the schematic netlists with estimated wire loads, with the margin of 11 codes. No block is drawn yet, so nothing here is extracted. Threshold figures cover 20 mismatch samples at each listed corner. The leaves were redrawn in this revision, which put their devices in another netlist order, so the mismatch samples are a new draw of the same distribution (doc/failures.md, Testbenches).
+All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit be6e81c. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | decode: bit errors, 101 at -45 dBm, both clock phases | 0 | 0 | 0 | 0 |
-| threshold after trim at the amplifier input, from the operating point at the calibrated code | 1.5 to 4.5 mV | 2.70 to 3.60 mV, mean 3.10 mV | 3.05 to 4.05 mV, mean 3.45 mV | |
-| threshold before trim, mean and sigma (stretch) | 3 sigma within 4.5 mV | 3.14 mV, 1.33 mV (missed) | 3.41 mV, 1.34 mV (missed) | |
+| threshold after trim at the amplifier input, from the operating point at the calibrated code | 1.5 to 4.5 mV | 2.89 to 3.44 mV, mean 3.23 mV | 3.39 to 3.95 mV, mean 3.59 mV | |
+| threshold before trim, mean and sigma (stretch) | 3 sigma within 4.5 mV | 2.96 mV, 0.80 mV (missed) | 3.30 mV, 0.84 mV (missed) | |
 | calibration cycles, start to done | 100 | 28 | 28 | 28 |
-| S11 at 915 MHz | -8 dB (stretch -12 dB at tt) | -52.1 dB | -33.0 dB | -33.5 dB |
-| analog power, clock running | 6 uW | 2.21 uW | | |
-| analog supply current, clock running | 6 uA | | | 1.34 uA |
-| amplifier loop phase margin | 45 deg | 102.1 deg | 101.2 deg | 102.1 deg |
-| start-up from a 10 us supply ramp: the latest of amp_out, ref and the comparator input difference | 1000 us | 406 us | 643 us | 275 us |
+| S11 at 915 MHz, extracted detector | -8 dB (stretch -12 dB at tt) | -22.9 dB | -21.2 dB | -25.7 dB |
+| analog power, clock running | 6 uW | 2.22 uW | | |
+| analog supply current, clock running | 6 uA | | | 1.35 uA |
+| amplifier loop phase margin | 45 deg | 104.7 deg | 104.7 deg | 103.7 deg |
+| start-up from a 10 us supply ramp: the latest of amp_out, ref and the comparator input difference | 1000 us | 511 us | 811 us | 320 us |
 
 The configuration adds rows of its own (doc/design_review.rst). The same run gave:
 
 | project row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_settling: comparator input difference 12 us after the search against the operating point at the code found, at the amplifier input | 0.15 mV | 20 to 41 uV | 2 to 35 uV | |
-| release: amp_out 1.5 us after the carrier of a -45 dBm bit stops, against the carrier-off lead, at the amplifier input | 0.75 mV | 0.19 mV | 0.10 mV | 0.26 mV |
-| startup_output: amp_out within 2 mV of its operating point | 1000 us | 406 us | 643 us | 275 us |
-| startup_reference: ref within 2 mV of its operating point | 1000 us | 191 us | 292 us | 150 us |
+| trim_settling: comparator input difference 12 us after the search against the operating point at the code found, at the amplifier input | 0.15 mV | 67 to 92 uV | 22 to 62 uV | |
+| calibration_range: the logic's saturated flag after the search, nominal devices | 0 | 0 | 0 | 0 |
+| trim_steps: smallest step between adjacent trim codes, in mean steps | at least 0.5 | 0.989 | 0.985 | 0.991 |
+| release: amp_out 1.5 us after the carrier of a -45 dBm bit stops, against the carrier-off lead, at the amplifier input | 0.75 mV | 0.014 mV | 0.333 mV | 0.171 mV |
+| startup_output: amp_out within 2 mV of its operating point | 1000 us | 511 us | 811 us | 320 us |
+| startup_reference: ref within 2 mV of its operating point | 1000 us | 218 us | 330 us | 174 us |
+
+The release is the size of the difference from the lead, so a reading near zero, as at tt, means that amp_out is back at its lead level 1.5 us after the carrier stops.
 
 The same run printed these design figures beside the rows.
 
 | figure | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|
-| amplifier closed-loop gain at 100 kHz | 20.07 | 19.82 | 20.38 | stability |
-| amplifier open-loop gain at 10 kHz | 712 | 715 | 676 | stability |
-| amplifier bandwidth | 1.71 MHz | 1.73 MHz | 1.64 MHz | stability |
-| amplifier high-pass corner | 2.43 kHz | 1.53 kHz | 3.88 kHz | stability |
-| amplifier quiescent output | 0.577 V | 0.617 V | 0.527 V | stability |
-| detector input capacitance at rf_gate | 8.98 fF | 8.97 fF | 9.00 fF | s11 |
-| detector step at -52 dBm, loaded by the amplifier | 7.16 mV | 7.94 mV | 6.00 mV | decode |
-| calibrated trim code without mismatch | 22 | 22 | 22 | decode |
+| amplifier closed-loop gain at 100 kHz | 19.71 | 19.56 | 19.86 | stability |
+| amplifier open-loop gain at 10 kHz | 747 | 729 | 731 | stability |
+| amplifier bandwidth | 1.10 MHz | 1.15 MHz | 1.02 MHz | stability |
+| amplifier high-pass corner | 2.43 kHz | 1.58 kHz | 3.71 kHz | stability |
+| amplifier quiescent output | 0.576 V | 0.616 V | 0.527 V | stability |
+| detector input capacitance at rf_gate | 9.55 fF | 9.51 fF | 9.59 fF | s11 |
+| detector step at -45 dBm through the match, loaded by the amplifier | 29.5 mV | 34.1 mV | 24.3 mV | decode |
+| calibrated trim code without mismatch | 21 | 21 | 21 | decode |
+| trim step at the comparator | 5.75 mV | 6.39 mV | 5.08 mV | trim |
 
-The verdict of that run is SIGNOFF OPEN: every binding row that has a testbench is met, and the rows of the chain model, the logic's own testbench and its flow are open. signoff/pending lists every open item with its reason, and CI prints it.
+The verdict of the receiver's configuration is SIGNOFF OPEN: every binding row that has a testbench is met, and the rows of the chain model, the logic's own testbench and its flow are open. The detector's and the amplifier's configurations give SIGNOFF PASS, with zero DRC errors, an LVS match and their rows met (S11 -21.2 dB at worst, phase margin 103.7 deg at worst). signoff/pending lists every open item with its reason, and CI prints it.
+
+### Drawn core
+
+The detector and the amplifier are drawn by layout/detector.tcl and layout/amplifier.tcl, which place the kit's Magic device and MIM generators.
+
+![detector layout](doc/detector_layout.png)
+![amplifier layout](doc/amplifier_layout.png)
+
+- Detector. The input device is one 7-finger device whose own strips are shared, with x on the odd strips, so drain and source each take one outer and three inner strips as tcl/rfmos.tcl counts them. Its cascode and the bias replica pair stand in the same row and orientation, with a dummy at each end. The 26 PMOS units are interleaved in one row (MPD, MPS, MPB, MPR repeated) with end dummies. rf_gate enters on the row's edge and runs about 2.3 um on metal 2. The 10 pF decoupling capacitor under the rows is a 3 x 3 array of 23.3 um MIM units, because the kit's generator stops at 30 um.
+- Amplifier. The main and replica units alternate in their PMOS rows, and the NMOS halves sit symmetric about the row's centre. The 20 Cin units and Cf form one array with Cf at its centre and a ring of 24 dummy units. amp_out runs on two short metal 4 spines with empty tracks beside it, and the timer's nets keep clear of gn, gp and the picoampere feedback nodes.
+
+The specification asks how far the schematic estimates of the detector's gate capacitance and conversion gain lie from extraction. The schematic estimate is the schematic with its estimated wire loads (2 fF on rf_gate, x and vcas), the view that the match was computed and frozen from (doc/records/front_end_schematic.txt). The extraction is that of the CI run above.
+
+| figure | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| input capacitance at rf_gate (s11 testbench) | schematic estimate | 8.98 fF | 8.97 fF | 9.00 fF |
+| | extracted | 9.55 fF | 9.51 fF | 9.59 fF |
+| | difference | +0.57 fF | +0.54 fF | +0.59 fF |
+| detector step at -45 dBm through the match, loaded by the amplifier (decode testbench) | schematic estimate | 30.1 mV | 32.9 mV | 25.8 mV |
+| | extracted | 29.5 mV | 34.1 mV | 24.3 mV |
+| | difference | -2.2% | +3.6% | -5.8% |
+
+The extracted input capacitance lies 0.6 fF above the 8.96 fF that the match was tuned to, well inside the +/-2.5 fF of the stretch row's window. The extracted wiring of rf_gate, 2.6 fF against the 2 fF estimate (signoff extract of the detector), is about the whole difference. The areas of the input device's strips come out 8% larger than the procedure counts, because the kit's generator draws contacts further from the gate than the licon rules that the procedure uses (rfmos_generator_strips in signoff/pending).
+
+| drawn cell | size | area |
+|---|---|---|
+| detector | 78.0 x 87.7 um | 6,838 um^2 |
+| amplifier | 88.0 x 132.6 um | 11,665 um^2 |
+| core (the two drawn cells) | | 18,503 um^2 |
+
+The two planted faults of this part are caught in the same run. In scratch runs with each patch applied, rf_gate routed about 79 um up the detector's edge under the decoupling capacitor (tests/faults/rf_gate_long_route.patch) put the input capacitance at 21.7 fF and S11 at -2 dB at every corner, and the trim DAC's most significant steering pair swapped (tests/faults/trim_dac_swapped_steering.patch) made the code step back by 15.8 mean steps from 15 to 16.
 
 ### Sign-off cost
 
@@ -59,19 +95,20 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 
 | testbench | runs | iterations | largest run | CPU |
 |---|---|---|---|---|
-| decode | 12 | 4,455,701 | 713,513 | 2,323 s |
-| threshold | 120 | 2,527,034 | 35,625 | 1,336 s |
-| calibration | 3 | 149,438 | 53,702 | 86 s |
-| startup | 3 | 63,717 | 21,381 | 38 s |
-| supply | 2 | 44,185 | 22,290 | 26 s |
-| s11, stability and the match | 7 | 5,801 | 1,686 | 10 s |
-| all | 147 | 7,245,876 | 713,513 | 3,819 s |
+| decode | 9 | 4,199,852 | 705,335 | 2,817 s |
+| threshold | 120 | 2,750,625 | 39,457 | 1,811 s |
+| calibration | 3 | 154,133 | 61,036 | 101 s |
+| startup | 3 | 63,405 | 21,363 | 43 s |
+| supply | 2 | 56,719 | 30,387 | 36 s |
+| trim, and its planted fault | 6 | 31,647 | 5,486 | 24 s |
+| s11 and stability, in the receiver and in the drawn blocks' own configurations, with the layout fault | 15 | 9,994 | 2,070 | 14 s |
+| all | 158 | 7,266,375 | 705,335 | 4,844 s |
 
-These are the counts of the CI run of 2026-12-25 on a clean clone of commit b44b495, alone on 8 cores, whose wall time was 618 s; its rows gave the same figures as the run above. Iterations repeat from run to run, while CPU time grows with the load: the run on 56a2c9e, which shared the machine with the release sweep, took 4,066 s of CPU.
+These are the counts of the same CI run, alone on 8 cores, whose wall time was 838 s. Iterations repeat from run to run, while CPU time grows with the load. The extraction itself changed the counts little. The larger comparator input pair added about 10% to the threshold samples at tt (a scratch run), which the changes listed in doc/failures.md (Testbenches) paid for.
 
 ### Sweeps outside CI
 
-The make targets below run configurations of sweeps/ through `signoff sim` and keep their output in doc/records/, misses too.
+The make targets below run configurations of sweeps/ through `signoff sim` and keep their output in doc/records/, misses too. The release, mismatch, crossing and Rt records were made before the detector and amplifier were drawn, on the schematic netlists with the first comparator; their targets now run on the extraction and have not been run again.
 
 | record | what was run | result |
 |---|---|---|
@@ -80,6 +117,8 @@ The make targets below run configurations of sweeps/ through `signoff sim` and k
 | crossings.txt | s11, stability, calibration, supply and start-up at ss, 0 C with the passives low, at ff, 70 C, 1.62 V and at ss, 70 C, 1.62 V with them high, and decode at the two hot ones (make crossings) | every row met; release 0.14 and 0.12 mV, start-up 545 us at worst |
 | rt_temperature.txt | the threshold at ss_cold with Rt lengthened to its body resistance at 0 C from the kit's model, 1.067 times (make rt-temperature) | 3.35 to 4.40 mV over 20 samples, against 3.05 to 4.05 mV with Rt unmoved |
 | rt_noise.txt | a noise run of Rt alone (make rt-noise) | the body of res_xhigh_po makes no noise in .noise: 1.9 nV/rtHz at Rt's node against 223 nV/rtHz of thermal noise |
+| kickback.txt | the comparator's kick on amp_out and ref_in and the calibration at every corner, extracted (make kickback) | kicks of 7 to 53 mV on amp_out and 5 to 37 mV on ref_in; with the 3.5 x 3.5 um MIM on ref_in the flip code is 10, the ideal, at every corner |
+| front_end_schematic.txt | decode and s11 on the schematic estimate, with the detector's and amplifier's wire loads put back (command in the record) | the schematic side of the drawn core's comparison above |
 | threshold_search.md | the threshold testbench's staircase against its search from the operating point, on the same 40 samples | every sample reads 0.10 to 0.50 mV higher from the operating point; the staircase was biased low by its own history |
 
 ## Set-up and use
@@ -132,4 +171,4 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayou
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row, and a short record at -52 dBm beside the calibration gives the detector step. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). ngspice's devices are silent in transient, so no figure here includes noise.
+Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration testbench ends 3.5 us after done. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). ngspice's devices are silent in transient, so no figure here includes noise.

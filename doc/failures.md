@@ -28,8 +28,9 @@ Each entry is a failure met while the receiver was built and taken through its c
 
 ## Layout
 
-- **Amplifier bandwidth of 0.6 MHz on the first layout.** amp_out is the amplifier's dominant pole, and the first layout put 51 fF of wiring on it: 23 fF to vss shield tracks run beside it and 14 fF to ref along a parallel trunk. The bandwidth fell from 1.71 MHz on the schematic to 0.60 MHz at tt and the release row read 0.43 mV against 0.19 mV (signoff sim at tt of the first layout). A further 42 fF from gn to vss lowered the feedback factor, so the closed-loop gain read 18.9. Fix: amp_out runs on two short metal 4 spines and takes the track nearest each row, with empty tracks beside it and no shield along it. ref moved to the far end of its channel, and the vss tracks between the capacitor channels were dropped. amp_out now carries 19.3 fF, of which about 10 fF lies inside the devices, and the bandwidth is 1.0 MHz or more at every corner.
-- **High-pass corner of 1.37 kHz at ss_cold, extracted.** The schematic gave 1.53 kHz there, just inside the plan's 1.5 to 4 kHz. Each drawn 2 x 2 um MIM unit adds 0.5 to 0.67 fF of its own between its plates, about 5% of Cf, and the wiring adds more on gn, so the corner fell by 10% at every corner. Fix: the pseudo-resistor MRF shortened from L 2.1 um to 1.7 um, which moves the corner to 2.45, 1.62 and 3.74 kHz at tt, ss_cold and ff_hot on the extraction (amplifier configuration, a scratch run before the change landed).
+- **Amplifier bandwidth of 0.6 MHz on the first layout.** amp_out is the amplifier's dominant pole, and the first layout put 51 fF of wiring on it: 23 fF to vss shield tracks run beside it and 14 fF to ref along a parallel trunk. The bandwidth fell from 1.71 MHz on the schematic to 0.60 MHz at tt and the release row read 0.43 mV against 0.19 mV (signoff sim at tt of the first layout). A further 42 fF from gn to vss lowered the feedback factor, so the closed-loop gain read 18.9. Fix: amp_out runs on two short metal 4 spines and takes the track nearest each row, with empty tracks beside it and no shield along it. ref moved to the far end of its channel, and the vss tracks between the capacitor channels were dropped. amp_out now carries about 19 fF, of which about 10 fF lies inside the devices, and the bandwidth is 1.10, 1.15 and 1.02 MHz at tt, ss_cold and ff_hot (CI run of 2026-12-25 on be6e81c).
+- **High-pass corner of 1.37 kHz at ss_cold, extracted.** The schematic gave 1.53 kHz there, just inside the plan's 1.5 to 4 kHz. Each drawn 2 x 2 um MIM unit adds 0.5 to 0.67 fF of its own between its plates, about 5% of Cf, and the wiring adds more on gn, so the corner fell by 10% at every corner. Fix: the pseudo-resistor MRF shortened from L 2.1 um to 1.7 um, which moves the corner to 2.43, 1.58 and 3.71 kHz at tt, ss_cold and ff_hot on the extraction (CI run of 2026-12-25 on be6e81c).
+- **Start-up of 1.47 ms at ss_cold, extracted.** The timer's nets ran beside the picoampere nodes of the DC feedback: start coupled 9.4 fF into nfb and 5.0 fF into vctln, startb 3.9 fF into vctlp, and por 4.9 fF into ibias_feedback and 0.4 fF into gn. The release of start kicked those nodes by several femtocoulombs, which tens of picoamperes take hundreds of microseconds to restore, and por's ramp kept amp_out 7 mV low until it ended. Fix: the timer's devices and tracks moved to the other end of their rows, apart from the feedback control devices, with vss between them. The couplings left are under 0.2 fF, and start-up takes 511, 811 and 320 us (CI run of 2026-12-25 on be6e81c). The rest of the gap to the schematic's 643 us at ss_cold is the wiring on the picoampere nodes themselves (startup_budget in signoff/pending).
 
 ## Receiver
 
