@@ -23,7 +23,7 @@ set gate_ohm [rfmos::get rg $rf_device(det_w) $rf_device(det_l) $rf_device(det_n
 # The 1 H inductor carries rf_bias to the gate at DC and the 1 F capacitor
 # couples the probe, so the probe current is the detector's alone. A second
 # probe reads the impedance of rf_bias, which sits in the inductor's branch.
-# The deck and its log stay in build/match for the cost report.
+# The deck and its log stay in build/match.
 set run_dir [file join $root build match]
 file mkdir $run_dir
 
