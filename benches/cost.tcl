@@ -34,13 +34,18 @@ proc cost::read_log {path} {
 
 # ALL RUNS
 # A run belongs to the testbench named after the folder spec/ of its
-# configuration, or else to the folder that holds it.
+# configuration, or else to the folder that holds it. A planted fault's runs
+# sit in CONFIGURATION/faults/NAME/run/spec/, and keep that path as their name.
 proc cost::group_of {top path} {
     set parts [file split [file dirname [string range $path [string length $top] end]]]
     set parts [lrange $parts 1 end]
     set index [lsearch -exact $parts spec]
     if {$index >= 0 && $index + 1 < [llength $parts]} {
-        set configuration [expr {$index > 0 ? [lindex $parts [expr {$index - 1}]] : [file tail $top]}]
+        set above [lrange $parts 0 [expr {$index - 1}]]
+        if {[lindex $above 1] eq "faults" && [lindex $above end] eq "run"} {
+            set above [lrange $above 0 end-1]
+        }
+        set configuration [expr {[llength $above] > 0 ? [join $above /] : [file tail $top]}]
         return "$configuration [lindex $parts [expr {$index + 1}]]"
     }
     return [file join [file tail $top] {*}$parts]

@@ -28,7 +28,7 @@ rtrim0 trim0_drive trim0 1k
 rport port 0 50
 xmatch port rf_in rf_bias rf_match
 xrx rf_in rf_bias iref clk trim4 trim3 trim2 trim1 trim0 data vdd 0 receiver
-cdata data 0 5f
+cdata data 0 5f ; the logic's input on data
 
 .control
 set num_threads=1

@@ -138,7 +138,7 @@ A review ran the first receiver's CI on a clean clone of a shared machine, where
 After the drawn core
 --------------------
 
-The detector and amplifier were drawn, extracted and put back into every row. Each case below was found in a run on the extraction and is shown by the run in its last column.
+The detector and amplifier were drawn, extracted and put back into every row. Each case below was found on 2026-12-25 in a signoff sim, signoff extract or make check run of an earlier layout, which its first column names, and is shown by the run in its last column; "CI" there is the CI run of 2026-12-25 on be6e81c.
 
 .. list-table::
    :header-rows: 1
@@ -147,21 +147,21 @@ The detector and amplifier were drawn, extracted and put back into every row. Ea
    * - Case
      - Repair
      - Shown by
-   * - The first amplifier layout put 51 fF of wiring on amp_out, its dominant pole, and the bandwidth fell from 1.71 to 0.60 MHz.
-     - amp_out on two short metal 4 spines with empty tracks beside it and no shields along it; 19 fF remain, about half of it inside the devices.
-     - stability at every corner in both configurations: 1.02 MHz at worst.
-   * - The timer's nets coupled up to 9 fF into the picoampere feedback nodes and 0.4 fF into gn, so start-up took 1.47 ms at ss_cold.
-     - The timer's devices and tracks moved apart from the feedback control devices, with vss between them; the couplings left are under 0.2 fF, most of them inside the switches.
-     - startup row at every corner: 811 us at ss_cold; startup_budget in signoff/pending.
-   * - The drawn MIM units and gn's wiring lowered the high-pass corner to 1.37 kHz at ss_cold.
+   * - The first amplifier layout put 51 fF of wiring on amp_out, its dominant pole (signoff extract), and the bandwidth fell from 1.71 to 0.60 MHz (signoff sim of stability at tt).
+     - amp_out on two short metal 4 spines with empty tracks beside it and no shields along it; 19 fF remain (signoff extract of the last layout), about half of it inside the devices.
+     - stability at every corner in both configurations: 1.02 MHz at worst (CI).
+   * - The timer's nets coupled up to 9 fF into the picoampere feedback nodes and 0.4 fF into gn (signoff extract), so start-up took 1.47 ms at ss_cold (make check of the second layout).
+     - The timer's devices and tracks moved apart from the feedback control devices, with vss between them; the couplings left are under 0.2 fF (signoff extract of the last layout), most of them inside the switches.
+     - startup row at every corner: 811 us at ss_cold (CI); startup_budget in signoff/pending.
+   * - The drawn MIM units and gn's wiring lowered the high-pass corner to 1.37 kHz at ss_cold (signoff run of the amplifier's configuration, second layout).
      - MRF shortened from 2.1 to 1.7 um.
-     - stability prints highpass_hz: 1.58 kHz at ss_cold, 3.71 kHz at ff_hot.
-   * - With new mismatch draws one sample's offset passed the trim range, and its comparator decided 1 with no signal.
+     - stability prints highpass_hz: 1.58 kHz at ss_cold, 3.71 kHz at ff_hot (CI).
+   * - With new mismatch draws one sample's offset passed the trim range, and its comparator decided 1 with no signal (make check of the second layout, sample 10 at tt and ss_cold).
      - The comparator's input pair enlarged from 0.15 to 0.6 um^2, halving the spread of the calibrated codes.
-     - threshold row over 20 samples at tt and ss_cold: codes 18 to 27; calibration_range at every corner.
-   * - The balancing MIM on ref_in no longer matched the kicks after these changes (flip code 11).
+     - threshold row over 20 samples at tt and ss_cold: codes 18 to 27 (CI); calibration_range at every corner.
+   * - The balancing MIM on ref_in no longer matched the kicks after these changes (flip code 11 at every corner, signoff sim of calibration with the larger pair).
      - Resized to 3.5 x 3.5 um.
      - make kickback (doc/records/kickback.txt): flip code 10 at every corner.
    * - The match must hold on the drawn detector without being computed again.
      - benches/rf_match.inc stays as computed from the schematic estimate, and make match remakes it from that estimate only.
-     - s11 on the extracted detector: -21.2 dB at worst; the layout fault (rf_gate under the decoupling capacitor) fails it at every corner.
+     - s11 on the extracted detector: -21.2 dB at worst (CI); the layout fault (rf_gate under the decoupling capacitor) fails it at every corner (CI).

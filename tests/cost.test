@@ -42,6 +42,11 @@ test report-runs {every run is printed with its own count} -body {
     [format "%-28s %5d %12d %12d %10.1f" {tidewake decode} 2 1250000 650000 610.5] \
     [format "%-28s %5d %12d %12d %10.1f" {tidewake supply} 1 20000 20000 10.2]]
 
+test group-fault {a planted fault's runs are named by their configuration and fault} -body {
+    list [cost::group_of /b/signoff /b/signoff/detector/faults/long_route/run/spec/s11/tt/run.log] \
+        [cost::group_of /b/signoff /b/signoff/tidewake/spec/s11/tt/run.log]
+} -result {{detector/faults/long_route s11} {tidewake s11}}
+
 test largest-either-order {the largest run is found whichever log comes first} -body {
     set folder [variant $early "Total iterations = 700000\nngspice CPU time (seconds) = 1.0\n"]
     set first [dict get [cost::collect [list $folder]] {tidewake decode} largest]

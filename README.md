@@ -15,7 +15,7 @@ Every multifinger RF device takes its drain and source areas, perimeters and gat
 
 ## Results
 
-All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit be6e81c. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
+All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit be6e81c. The CI runs on 7b71c2b and 24a3226 printed the same figures and the same iteration counts. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -12,8 +12,8 @@ Each entry is a failure met while the receiver was built and taken through its c
 ## Comparator and trim DAC
 
 - **Kickback offset of about 10 codes.** Both inputs receive the same common-mode kick (about 0.4 fC) on unequal node capacitances, so the first calibration settled about 65 mV high. Fix: a 32 fF MIM on ref_in, sized to the estimated amp_out load, which brings the flip code within 1 LSB of the ideal.
-- **A mismatch sample beyond the trim range.** Once the detector and amplifier were extracted, their devices took new mismatch draws, and sample 10 calibrated to code 31 with its flip code beyond the trim range at tt and at ss_cold. Its comparator then decided 1 with no signal, and the threshold testbench stopped at that sample. The calibrated codes spread with a sigma of about 4.4 codes against the plan's 0.6 mV (2 codes), and the comparator's input pair of 0.15 um^2 was the largest part of it. Fix: an input pair of W 1 um and L 0.6 um. Over the same 20 samples at tt the codes span 18 to 26 and sample 10 calibrates to 24, and larger latch devices moved nothing (scratch runs of the threshold testbench on the extracted core). The larger pair kicks amp_out about three times harder, 28 mV at tt against 9 mV, so the balancing MIM on ref_in was sized again (below).
-- **Kickback balance after layout.** With the input pair enlarged and the amplifier extracted, the 4 x 4 um MIM on ref_in left the flip code at 11 against the ideal 10. A 3 x 3 um MIM gave 9 at ff_hot, and 3.5 x 3.5 um gives 10 at every corner (make kickback).
+- **A mismatch sample beyond the trim range.** Once the detector and amplifier were extracted, their devices took new mismatch draws, and sample 10 calibrated to code 31 with its flip code beyond the trim range at tt and at ss_cold. Its comparator then decided 1 with no signal, and the threshold testbench stopped at that sample. In that run the calibrated codes spread with a sigma of about 4.4 codes against the plan's 0.6 mV (2 codes), and the comparator's input pair of 0.15 um^2 was the largest part of it. Fix: an input pair of W 1 um and L 0.6 um. Over the same 20 samples at tt the codes span 18 to 26 and sample 10 calibrates to 24, and larger latch devices moved nothing (scratch runs of the threshold testbench on the extracted core). The larger pair kicks amp_out about three times harder, 28 mV at tt against 9 mV, so the balancing MIM on ref_in was sized again (below).
+- **Kickback balance after layout.** With the input pair enlarged and the amplifier extracted, the 4 x 4 um MIM on ref_in left the flip code at 11 against the ideal 10, and a 3 x 3 um MIM gave 9 at ff_hot (signoff sim of calibration at every corner). A 3.5 x 3.5 um MIM gives 10 at every corner (make kickback, doc/records/kickback.txt).
 - **Rt 10% low.** res_xhigh_po gave 3.0 Mohm with no temperature set and 2.68 Mohm once .temp was given, and then it keeps no temperature coefficient in ngspice. Fix: L 406 um for 3.0 Mohm and an LSB of 6.0 mV at the comparator.
 
 ## Bias mirrors and amplifier
@@ -28,9 +28,9 @@ Each entry is a failure met while the receiver was built and taken through its c
 
 ## Layout
 
-- **Amplifier bandwidth of 0.6 MHz on the first layout.** amp_out is the amplifier's dominant pole, and the first layout put 51 fF of wiring on it: 23 fF to vss shield tracks run beside it and 14 fF to ref along a parallel trunk. The bandwidth fell from 1.71 MHz on the schematic to 0.60 MHz at tt and the release row read 0.43 mV against 0.19 mV (signoff sim at tt of the first layout). A further 42 fF from gn to vss lowered the feedback factor, so the closed-loop gain read 18.9. Fix: amp_out runs on two short metal 4 spines and takes the track nearest each row, with empty tracks beside it and no shield along it. ref moved to the far end of its channel, and the vss tracks between the capacitor channels were dropped. amp_out now carries about 19 fF, of which about 10 fF lies inside the devices, and the bandwidth is 1.10, 1.15 and 1.02 MHz at tt, ss_cold and ff_hot (CI run of 2026-12-25 on be6e81c).
-- **High-pass corner of 1.37 kHz at ss_cold, extracted.** The schematic gave 1.53 kHz there, just inside the plan's 1.5 to 4 kHz. Each drawn 2 x 2 um MIM unit adds 0.5 to 0.67 fF of its own between its plates, about 5% of Cf, and the wiring adds more on gn, so the corner fell by 10% at every corner. Fix: the pseudo-resistor MRF shortened from L 2.1 um to 1.7 um, which moves the corner to 2.43, 1.58 and 3.71 kHz at tt, ss_cold and ff_hot on the extraction (CI run of 2026-12-25 on be6e81c).
-- **Start-up of 1.47 ms at ss_cold, extracted.** The timer's nets ran beside the picoampere nodes of the DC feedback: start coupled 9.4 fF into nfb and 5.0 fF into vctln, startb 3.9 fF into vctlp, and por 4.9 fF into ibias_feedback and 0.4 fF into gn. The release of start kicked those nodes by several femtocoulombs, which tens of picoamperes take hundreds of microseconds to restore, and por's ramp kept amp_out 7 mV low until it ended. Fix: the timer's devices and tracks moved to the other end of their rows, apart from the feedback control devices, with vss between them. The couplings left are under 0.2 fF, and start-up takes 511, 811 and 320 us (CI run of 2026-12-25 on be6e81c). The rest of the gap to the schematic's 643 us at ss_cold is the wiring on the picoampere nodes themselves (startup_budget in signoff/pending).
+- **Amplifier bandwidth of 0.6 MHz on the first layout.** amp_out is the amplifier's dominant pole, and the first layout put 51 fF of wiring on it: 23 fF to vss shield tracks run beside it and 14 fF to ref along a parallel trunk. The bandwidth fell from 1.71 MHz on the schematic to 0.60 MHz at tt and the release row read 0.43 mV against 0.19 mV (signoff sim at tt of the first layout). A further 42 fF from gn to vss (signoff extract of the first layout) lowered the feedback factor, so the closed-loop gain read 18.9. Fix: amp_out runs on two short metal 4 spines and takes the track nearest each row, with empty tracks beside it and no shield along it. ref moved to the far end of its channel, and the vss tracks between the capacitor channels were dropped. amp_out now carries about 19 fF (signoff extract of the last layout), of which about 10 fF lies inside the devices, and the bandwidth is 1.10, 1.15 and 1.02 MHz at tt, ss_cold and ff_hot (CI run of 2026-12-25 on be6e81c).
+- **High-pass corner of 1.37 kHz at ss_cold, extracted.** The schematic gave 1.53 kHz there, just inside the plan's 1.5 to 4 kHz. Each drawn 2 x 2 um MIM unit adds 0.5 to 0.67 fF of its own between its plates (signoff extract of one unit alone), about 5% of Cf, and the wiring adds more on gn, so the corner fell by 10% at every corner (signoff run of the amplifier's configuration, second layout). Fix: the pseudo-resistor MRF shortened from L 2.1 um to 1.7 um, which moves the corner to 2.43, 1.58 and 3.71 kHz at tt, ss_cold and ff_hot on the extraction (CI run of 2026-12-25 on be6e81c).
+- **Start-up of 1.47 ms at ss_cold, extracted.** The timer's nets ran beside the picoampere nodes of the DC feedback (make check and signoff extract of the second layout): start coupled 9.4 fF into nfb and 5.0 fF into vctln, startb 3.9 fF into vctlp, and por 4.9 fF into ibias_feedback and 0.4 fF into gn. The release of start kicked those nodes by several femtocoulombs, which tens of picoamperes take hundreds of microseconds to restore, and por's ramp kept amp_out 7 mV low until it ended. Fix: the timer's devices and tracks moved to the other end of their rows, apart from the feedback control devices, with vss between them. The couplings left are under 0.2 fF, and start-up takes 511, 811 and 320 us (CI run of 2026-12-25 on be6e81c). The rest of the gap to the schematic's 643 us at ss_cold is the wiring on the picoampere nodes themselves (startup_budget in signoff/pending).
 
 ## Receiver
 
@@ -50,4 +50,4 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **The analysis time of .option acct is wall time.** Two runs of the supply deck on one core each reported 34.8 s of analysis time for 18.3 s of CPU. Fix: the cost report takes the CPU time from /proc, that of the ngspice process itself in a deck with a control block and that of the finished child in a command testbench.
 - **Mismatch samples drawn anew after the leaves were redrawn.** ngspice draws each device's mismatch in netlist order, and the instance arrays of the drawn schematics put devices in another order (the amplifier's generator had interleaved the units of two stacks), so sample n is a new draw of the same distribution. No fix is needed; a change of a testbench is compared with the old one on the netlists of the generated schematics.
 - **Release sweep sampled at tt alone.** A row with samples and no corners takes its samples at the typical corner only, so the first release sweep ran 20 samples at tt and the other two corners at their nominal sample (doc/records/release_sweep_tt.txt). Fix: the row release_mismatch names all three corners, and make release-sweep takes the corners to run.
-- **Sign-off cost over budget with the extracted core.** The first CI run on the extracted core came to 7,615,316 Newton iterations, and the larger comparator input pair added about 10% to every threshold sample, for an estimate of 7.9 million against 7.5 million. The planted DAC fault, aimed at the calibration row, alone reran 150,000. Fix: the fault is aimed at a new row, trim_steps, whose testbench counts the code up in one short transient (5,200 iterations); the untrimmed search of the threshold testbench takes five trials at 0.2 mV instead of seven at 0.1 mV, which its spread statistic allows; the calibration testbench ends 3.5 us after done with the threshold testbench's step settings; and the -52 dBm detector step left the decode testbench (75,000 iterations a corner), while the -45 dBm step is read from the early record at no cost.
+- **Sign-off cost over budget with the extracted core.** The first make check on the extracted core came to 7,615,316 Newton iterations, and the larger comparator input pair added about 10% to every threshold sample, for an estimate of 7.9 million against 7.5 million. The planted DAC fault, aimed at the calibration row, alone reran 150,000. Fix: the fault is aimed at a new row, trim_steps, whose testbench counts the code up in one short transient (5,200 iterations); the untrimmed search of the threshold testbench takes five trials at 0.2 mV instead of seven at 0.1 mV, which its spread statistic allows; the calibration testbench ends 3.5 us after done with the threshold testbench's step settings; and the -52 dBm detector step left the decode testbench (75,000 iterations a corner), while the -45 dBm step is read from the early record at no cost.
