@@ -7,9 +7,9 @@ JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 comma := ,
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist receiver layout layout-plots match logic test check decode mismatch-decode release-sweep crossings kickback rt-temperature rt-noise clean
+.PHONY: all netlist receiver layout layout-plots datasheet-plots match logic rtl model flow test check decode mismatch-decode release-sweep crossings kickback rt-temperature rt-noise clean
 
-all: netlist layout logic
+all: netlist layout logic model
 
 # NETLISTS
 netlist: $(CELLS:%=$(BUILD)/xschem/%.spice)
@@ -33,6 +33,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 layout-plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
+# Plots of the datasheet, committed: the missed-wake curve of the model at tt and
+# S11 across the band at each corner, from signoff sim runs of their testbenches.
+datasheet-plots: netlist layout logic model
+	signoff sim signoff/tidewake.toml model --corner tt
+	signoff sim signoff/tidewake.toml s11
+	tclsh tcl/datasheet_plots.tcl $(BUILD)/signoff/tidewake.sim.model $(BUILD)/signoff/tidewake.sim.s11 doc
+
 # The match is frozen at the schematic estimate; this remakes it from the schematic
 # with its estimated wire loads put back, and must give the committed file again.
 match: $(BUILD)/xschem/detector.spice
@@ -50,6 +57,23 @@ $(BUILD)/rtl/calibration.vvp: rtl/calibration.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
 
+# The logic's own testbench and reset test; signoff runs the same script.
+rtl:
+	@mkdir -p $(BUILD)/rtl_bench
+	SIGNOFF_DIR=$(abspath $(BUILD)/rtl_bench) tclsh benches/rtl.tcl
+
+# CHAIN MODEL
+model: $(BUILD)/model/chain.osdi
+
+$(BUILD)/model/chain.osdi: model/chain.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# HARDENED LOGIC
+# The stock OpenROAD flow on sky130hd; signoff runs the same script as a testbench.
+flow:
+	tclsh flow/run.tcl
+
 # TESTS
 test: netlist logic
 	tclsh tests/rfmos.test
@@ -60,7 +84,7 @@ test: netlist logic
 # Every configuration in signoff/ is run, each to its verdict, before the target fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test layout
+check: test layout model
 	tclsh tcl/receiver.tcl | diff -u tcl/receiver.spice - || { echo "tcl/receiver.spice is not what tcl/receiver.tcl writes"; exit 1; }
 	for config in sweeps/*.toml; do signoff validate $$config || exit 1; done
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status

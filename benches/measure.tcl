@@ -125,3 +125,41 @@ proc measure::bracket {steps decisions resolution} {
     }
     return $lowest_flip
 }
+
+# MISSED WAKE
+# A wake pattern is missed when any bit is judged wrongly. With Gaussian noise
+# sigma, a 1 sampled at s falls below the threshold with Q((s - threshold) /
+# sigma) and a 0 rises above it with Q((threshold - s) / sigma).
+proc measure::missed_wake {signals pattern threshold sigma} {
+    package require math::special
+    if {[llength $signals] != [llength $pattern] || [llength $pattern] == 0} {
+        return -code error "[llength $signals] samples for a pattern of [llength $pattern] bits"
+    }
+    measure::number $threshold threshold
+    if {[measure::number $sigma sigma] <= 0} {
+        return -code error "sigma must be positive: $sigma"
+    }
+    set kept 1.0
+    foreach signal $signals bit $pattern {
+        measure::number $signal sample
+        switch -- $bit {
+            1 {set margin [expr {$signal - $threshold}]}
+            0 {set margin [expr {$threshold - $signal}]}
+            default {return -code error "pattern bit '$bit' is not 0 or 1"}
+        }
+        set kept [expr {$kept * (1.0 - 0.5 * [math::special::erfc [expr {$margin / ($sigma * sqrt(2.0))}]])}]
+    }
+    return [expr {1.0 - $kept}]
+}
+
+# The worst of the clock phases, each a list of samples
+proc measure::missed_wake_worst {phases pattern threshold sigma} {
+    if {[llength $phases] == 0} {
+        return -code error "no clock phase given"
+    }
+    set worst 0.0
+    foreach signals $phases {
+        set worst [expr {max($worst, [measure::missed_wake $signals $pattern $threshold $sigma])}]
+    }
+    return $worst
+}

@@ -50,6 +50,13 @@ let gate_y = i(vprobe) / v(xrx.xfe.rf_gate)
 let cin_ff = imag(gate_y) / (2 * pi * 915e6) * 1e15
 print s11_db cin_ff
 
+* BAND
+* 902 to 928 MHz, written to the run folder for the datasheet's plot.
+ac lin 27 902meg 928meg
+let s11_band_db = db(2 * v(port) - 1)
+meas ac s11_band_max_db max s11_band_db
+wrdata s11_band.txt s11_band_db
+
 * COST
 rusage totiter
 shell tclsh $ROOT/benches/cpu_time.tcl

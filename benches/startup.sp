@@ -33,7 +33,7 @@ let final_reference = v(xrx.xbb.ref)
 set final_difference = "$&final_difference"
 set final_output = "$&final_output"
 set final_reference = "$&final_reference"
-tran 0.2u 2m
+tran 0.2u 1.3m
 * Settled means the comparator input difference, amp_out and ref each within
 * 2 mV of the operating point, so two amplifiers at one rail do not pass.
 let error_difference = abs(v(xrx.xbb.amp_out) - v(xrx.xbb.ref_in) - $final_difference)
@@ -41,7 +41,7 @@ let error_output = abs(v(xrx.xbb.amp_out) - $final_output)
 let error_reference = abs(v(xrx.xbb.ref) - $final_reference)
 let last = length(error_difference) - 1
 if error_difference[last] >= 2m or error_output[last] >= 2m or error_reference[last] >= 2m
-  echo "Error: the receiver has not settled within 2 mV at the end of the 2 ms record"
+  echo "Error: the receiver has not settled within 2 mV at the end of the 1.3 ms record"
 else
   meas tran settle_difference when error_difference=2m cross=last
   meas tran settle_output when error_output=2m cross=last

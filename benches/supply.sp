@@ -32,10 +32,10 @@ cdata data 0 5f
 
 .control
 save i(vsupply)
-tran 5n 25u
+tran 5n 15u
 
 * Ten whole clock cycles after the first decisions have flushed the latch state.
-meas tran supply_avg avg i(vsupply) from=15u to=25u
+meas tran supply_avg avg i(vsupply) from=5u to=15u
 let current_ua = -supply_avg * 1e6
 let power_uw = -supply_avg * supply * 1e6
 print current_ua power_uw

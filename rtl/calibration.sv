@@ -12,7 +12,7 @@ module calibration (
 );
 
     localparam logic [4:0] NOMINAL_CODE = 5'd21;  // nominal flip code 10 plus the margin
-    localparam logic [5:0] MARGIN       = 6'd11;  // centres tt and ss_cold on the 3.0 mV target
+    localparam logic [5:0] MARGIN       = 6'd11;  // tt and ss_cold within 0.6 mV of the 3.0 mV target
     localparam logic [5:0] CODE_MAX     = 6'd31;
     localparam logic [4:0] FLIP_MAX     = 5'd20;  // largest flip code that the margin does not clamp
 

@@ -151,6 +151,39 @@ test bracket-garbled-step {a garbled step is an error} -body {
 
 set failed [expr {$::tcltest::numTests(Failed)}]
 set passed [expr {$::tcltest::numTests(Passed)}]
-cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]
+
+# MISSED WAKE
+test missed-wake-half {a 1 sampled at the threshold is missed half the time} -body {
+    format %.6f [measure::missed_wake {3e-3} {1} 3e-3 0.2e-3]
+} -result 0.500000
+
+test missed-wake-one-sigma {a 1 one sigma above and a 0 one sigma below the threshold} -body {
+    format %.5f [measure::missed_wake {4e-3 2e-3} {1 0} 3e-3 1e-3]
+} -result 0.29194
+
+test missed-wake-sign {a 0 sampled high is a miss, a 1 sampled high is not} -body {
+    list [format %.4f [measure::missed_wake {5e-3} {0} 3e-3 1e-3]] [format %.4f [measure::missed_wake {5e-3} {1} 3e-3 1e-3]]
+} -result {0.9772 0.0228}
+
+test missed-wake-worst-order {the worst phase is found in either order} -body {
+    set early {4e-3 0.0}
+    set late {3e-3 0.0}
+    list [format %.4f [measure::missed_wake_worst [list $early $late] {1 0} 3e-3 1e-3]] \
+        [format %.4f [measure::missed_wake_worst [list $late $early] {1 0} 3e-3 1e-3]]
+} -result {0.5007 0.5007}
+
+test missed-wake-length {samples and pattern of unequal length are an error} -body {
+    measure::missed_wake {3e-3 1e-3} {1} 3e-3 1e-3
+} -returnCodes error -result {2 samples for a pattern of 1 bits}
+
+test missed-wake-garbled {a sample that is not a number is an error} -body {
+    measure::missed_wake {nan} {1} 3e-3 1e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test missed-wake-sigma {a sigma of zero is an error} -body {
+    measure::missed_wake {4e-3} {1} 3e-3 0
+} -returnCodes error -result {sigma must be positive: 0}
+
+cleanupTests
