@@ -121,10 +121,12 @@ proc cost_lines {} {
 # vn and vl are Id/gm of the input device and of the load diode, k the diode's
 # share of the load current. The gate amplitude per volt of EMF comes through
 # the frozen match at 915 MHz, and the amplifier's gain and corners from amp_in.
+# KLU gives wrong .noise results, so this run keeps the Sparse solver.
 set devices [detector_devices [bench::setting SIGNOFF_NETLIST]]
 set small_signal_run [bench::start model_small_signal [list \
     {*}[front_end "vcarrier carrier 0 dc 0 ac 1"] \
     "iinject 0 xbb.ref_in dc 0 ac 0" \
+    ".options sparse" \
     ".control" \
     "set num_threads=1" \
     "op" \

@@ -1,7 +1,7 @@
 # One corner a session, because a session with several corners mixed their
 # libraries in leakage and by a few picoseconds in slack.
 foreach lib $::env(FLOW_LIB_FILES) {
-  read_liberty $lib
+    read_liberty $lib
 }
 
 set results $::env(FLOW_RESULTS)
@@ -15,11 +15,11 @@ report_checks -path_delay min_max -format full_clock_expanded -digits 3
 # An unconstrained design reads a slack of 1e30, which must not pass.
 set period [get_property [get_clocks clk] period]
 foreach {check min_max} {setup -max hold -min} {
-  set slack [sta::worst_slack $min_max]
-  if {abs($slack) >= $period} {
-    error "no constrained $check path"
-  }
-  puts [format "%s_slack_ns = %.4f" $check $slack]
+    set slack [sta::worst_slack $min_max]
+    if {abs($slack) >= $period} {
+        error "no constrained $check path"
+    }
+    puts [format "%s_slack_ns = %.4f" $check $slack]
 }
 
 # LEAKAGE
@@ -36,8 +36,8 @@ puts [format "core_area_um2 = %.1f" [expr {double([$core dx]) * [$core dy] / $mi
 # Taps, decaps and fillers are physical only and not counted.
 set cells 0
 foreach inst [$block getInsts] {
-  if {![regexp {__(fill|tapvpwrvgnd|decap)_} [[$inst getMaster] getName]]} {
-    incr cells
-  }
+    if {![regexp {__(fill|tapvpwrvgnd|decap)_} [[$inst getMaster] getName]]} {
+        incr cells
+    }
 }
 puts "cells = $cells"

@@ -15,7 +15,7 @@ Every multifinger RF device takes its drain and source areas, perimeters and gat
 
 ## Results
 
-All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit be6e81c. The CI runs on 7b71c2b and 24a3226 printed the same figures and the same iteration counts. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
+All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit 3e2b888. The rows that were there before gave the same figures as the CI run on be6e81c. doc/datasheet.md gathers them by function, with the view of each. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -28,6 +28,13 @@ All figures come from `signoff run` of the three configurations in the CI run of
 | analog supply current, clock running | 6 uA | | | 1.35 uA |
 | amplifier loop phase margin | 45 deg | 104.7 deg | 104.7 deg | 103.7 deg |
 | start-up from a 10 us supply ramp: the latest of amp_out, ref and the comparator input difference | 1000 us | 511 us | 811 us | 320 us |
+| chain model's detector step at -45 dBm against the transistors' | 15% | 3.53% | | |
+| missed wake of the 8-bit pattern at -52 dBm, model and noise from .noise (stretch) | 1000 ppm | 5.6e-7 ppm | | |
+| failures of the logic's own testbench | 0 | 0 | | |
+| logic outputs unknown after reset | 0 | 0 | | |
+| worst setup slack of the routed logic, slow and fast libraries, 5% derate | 0 ns | 300.07 ns | | |
+| worst hold slack of the routed logic | 0 ns | 0.211 ns | | |
+| detailed-routing violations of the logic | 0 | 0 | | |
 
 The configuration adds rows of its own (doc/design_review.rst). The same run gave:
 
@@ -55,8 +62,18 @@ The same run printed these design figures beside the rows.
 | detector step at -45 dBm through the match, loaded by the amplifier | 29.5 mV | 34.1 mV | 24.3 mV | decode |
 | calibrated trim code without mismatch | 21 | 21 | 21 | decode |
 | trim step at the comparator | 5.75 mV | 6.39 mV | 5.08 mV | trim |
+| S11 at 902 and 928 MHz | -9.8, -7.3 dB | -10.1, -7.0 dB | -9.3, -7.6 dB | s11 |
+| noise at the amplifier input, 1 kHz to 1 MHz | 0.33 mV | | | model |
 
-The verdict of the receiver's configuration is SIGNOFF OPEN: every binding row that has a testbench is met, and the rows of the chain model, the logic's own testbench and its flow are open. The detector's and the amplifier's configurations give SIGNOFF PASS, with zero DRC errors, an LVS match and their rows met (S11 -21.2 dB at worst, phase margin 103.7 deg at worst). signoff/pending lists every open item with its reason, and CI prints it.
+All three configurations give SIGNOFF PASS. The receiver's meets every binding row, and its two stretch rows print as met (S11 at tt, the missed wake) and missed (the threshold before trim, after three attempts in doc/records/threshold_untrimmed_attempts.md). The detector's and the amplifier's configurations add zero DRC errors, an LVS match and their rows met (S11 -21.2 dB at worst, phase margin 103.7 deg at worst). All four planted faults are caught. signoff/pending lists the stretch row missed and every plan budget or check outside the simulator that is not met, with its reason, and CI prints it.
+
+### Chain model, logic and flow
+
+model/chain.va describes the chain for OpenVAF in four continuous blocks: the match's gain, the detector's own law det_out = vq - vl ln(1 + (I0(A/vn) - 1)/k) through its release pole, the amplifier's gain band-passed between its corners, and a tanh comparator. benches/model.tcl takes every parameter from transistor runs of the corner it runs: an operating point and AC runs of the front end with the amplifier's input as its load, and two 915 MHz bursts at -60 and -45 dBm with the clock held. Only the share of the gate amplitude that reaches the channel is set, from the -60 dBm burst; the model then reads 27.90 mV at -45 dBm against the transistors' 28.91 mV on the same burst. The same testbench runs the 8-bit pattern 10110010 through the model from -60 to -40 dBm and turns the samples at 1.55 and 2.45 us into bits into the missed-wake curve of the datasheet, with the noise at the comparator input from .noise (0.35 mV at the amplifier input, Rt's thermal noise added by hand).
+
+rtl/calibration_tb.sv checks the logic around a behavioural comparator and DAC at flip codes 0, 1, 10, 20, 21 and 31, with one vote flipped near the flip code, start during reset and a reset during a search; each search takes 28 cycles. rtl/reset_tb.sv counts unknown outputs after reset. flow/run.tcl runs the kit's stock OpenROAD flow on sky130hd at 1 MHz with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries as its corners and a 5% derate, then times the routed design one library at a time: 155 cells on 4,414 um^2, setup slack 300.30 and 300.07 ns, hold slack 0.702 and 0.211 ns, no routing violation, and 0.74 nW of leakage at tt (1.29 nW at ff -40 C, 1.93 uW at ff 100 C). The fast library's 1.95 V stands in for 1.98 V. The flow took 82 s of wall time in CI.
+
+The two planted faults of this part, both caught: the replica cascode strapped drain to source in the detector's layout (tests/faults/replica_cascode_shorted.patch) leaves the input device 40 mV of rest drain-source voltage, and the model then misses the transistors by 63% at -45 dBm; the margin added without its clamp (tests/faults/margin_without_clamp.patch) wraps flip codes 21 and 31 to codes 0 and 10, which the logic's testbench counts as 2 failures.
 
 ### Drawn core
 
@@ -95,16 +112,17 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 
 | testbench | runs | iterations | largest run | CPU |
 |---|---|---|---|---|
-| decode | 9 | 4,199,852 | 705,335 | 2,817 s |
-| threshold | 120 | 2,750,625 | 39,457 | 1,811 s |
+| decode | 9 | 4,199,852 | 705,335 | 2,607 s |
+| threshold | 120 | 2,750,625 | 39,457 | 1,764 s |
+| model, and its planted fault | 14 | 235,454 | 57,020 | 149 s |
 | calibration | 3 | 154,133 | 61,036 | 101 s |
-| startup | 3 | 63,405 | 21,363 | 43 s |
-| supply | 2 | 56,719 | 30,387 | 36 s |
+| startup | 3 | 42,405 | 14,363 | 30 s |
+| supply | 2 | 33,879 | 18,211 | 22 s |
 | trim, and its planted fault | 6 | 31,647 | 5,486 | 24 s |
-| s11 and stability, in the receiver and in the drawn blocks' own configurations, with the layout fault | 15 | 9,994 | 2,070 | 14 s |
-| all | 158 | 7,266,375 | 705,335 | 4,844 s |
+| s11 and stability, in the receiver and in the drawn blocks' own configurations, with the layout fault | 15 | 11,454 | 2,076 | 13 s |
+| all | 172 | 7,459,449 | 705,335 | 4,710 s |
 
-These are the counts of the same CI run, alone on 8 cores, whose wall time was 838 s. Iterations repeat from run to run, while CPU time grows with the load. The extraction itself changed the counts little. The larger comparator input pair added about 10% to the threshold samples at tt (a scratch run), which the changes listed in doc/failures.md (Testbenches) paid for.
+These are the counts of the same CI run, alone on 8 cores, whose wall time was 898 s. Iterations repeat from run to run, while CPU time grows with the load. The model's two 915 MHz bursts cost about 108,000 iterations and its planted fault as much again, so the supply record was cut to 15 us and the start-up record to 1.3 ms (doc/failures.md, Chain model). That leaves 40,551 iterations of the budget. The logic's testbench and the flow run no ngspice.
 
 ### Sweeps outside CI
 
@@ -130,12 +148,16 @@ Two commands do all the set-up on a fresh machine of this kind:
 | `make decode` | the main job: builds the leaf netlists and the logic, then runs the receiver on the wake pattern at typical and prints the decoded bits |
 | `make check` | the tests: regenerated files against the committed ones, the procedure's, measurement code's and cost report's tests, the layouts of the drawn blocks, then `signoff run` of every configuration in signoff/ |
 
-.ci/run installs the Debian packages that these use (make, tcl, tcllib), calls `make check` and prints the cost report and signoff/pending.
+.ci/run installs the Debian packages that these use (make, tcl, tcllib), calls `make check` and prints the cost report, the flow's figures with its wall time, and signoff/pending.
 
 | target | what it does |
 |---|---|
 | `make layout` | runs Magic on layout/detector.tcl and layout/amplifier.tcl, which write build/layout/detector.gds and amplifier.gds |
 | `make layout-plots` | renders doc/detector_layout.png and doc/amplifier_layout.png from those GDS files with KLayout (layout/render.py) |
+| `make model` | compiles model/chain.va with OpenVAF into build/model/chain.osdi, which the model testbench loads |
+| `make rtl` | runs the logic's own testbench and its reset test in Icarus (benches/rtl.tcl) |
+| `make flow` | runs the OpenROAD flow on the logic (flow/run.tcl), with its results in build/flow/ |
+| `make datasheet-plots` | runs the model testbench at tt and the s11 testbench at every corner with `signoff sim`, then draws doc/missed_wake.png and doc/s11_band.png through ngspice's gnuplot command (tcl/datasheet_plots.tcl); needs Debian's gnuplot-nox, which .ci/run does not install because CI draws no plot |
 | `make match` | writes benches/rf_match.inc again from the detector's schematic with its estimated wire loads put back; the match is frozen at that estimate, so this must give the committed file |
 
 Sweeps too long for CI are make targets whose records are committed under doc/records/. Alone on 8 cores, `make release-sweep` took 75 minutes for ss_cold and ff_hot, and `make mismatch-decode` 43 minutes.
@@ -149,7 +171,7 @@ Sweeps too long for CI are make targets whose records are committed under doc/re
 | `make rt-noise` | the noise run of Rt alone |
 | `make kickback` | the comparator's kick on amp_out and ref_in and the calibrated flip code at every corner, for the balancing MIM on ref_in |
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module in $PYTHON_EXE for the plots), Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayout (with its Python module in $PYTHON_EXE for the plots), Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts in $FLOW_HOME, tclsh with tcllib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Sources
 
@@ -163,12 +185,16 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayou
 | layout/detector.tcl, layout/amplifier.tcl | the two drawn blocks, as Magic scripts that place the kit's device and MIM generators |
 | layout/render.py | the KLayout script that renders a drawn block to PNG |
 | rtl/calibration.sv | the start-up calibration logic |
-| benches/ | the testbenches named after the rows, the d_cosim wrapper of the logic, the deck runner (bench.tcl), the bit and threshold judging (measure.tcl) and the cost report (cost.tcl, cpu_time.tcl) |
+| rtl/calibration_tb.sv, rtl/reset_tb.sv | the logic's self-checking testbench and its reset test |
+| model/chain.va | the chain model in Verilog-A for OpenVAF |
+| flow/ | the logic's OpenROAD configuration, constraints, flow script and timing report script |
+| tcl/datasheet_plots.tcl | the script that draws the datasheet's plots |
+| benches/ | the testbenches named after the rows, the d_cosim wrapper of the logic, the deck runner (bench.tcl), the bit, threshold and missed-wake judging (measure.tcl) and the cost report (cost.tcl, cpu_time.tcl) |
 | signoff/ | the sign-off configurations (tidewake.toml for the receiver, detector.toml and amplifier.toml for the drawn blocks alone), the copy of the locked limits and the pending list |
 | sweeps/ | the configurations of the sweeps outside CI, each the whole configuration plus its own rows, corners or testbench, the noise deck of Rt and the kickback deck |
 | tests/ | tests of the procedure, of the measurement code and of the cost report, with their cases, and the patches of the planted faults (tests/faults/) |
-| doc/ | the design review, the design failures, the records of the sweeps outside CI and the layout pictures |
+| doc/ | the datasheet, the design review, the design failures, the records of the sweeps outside CI, the layout pictures and the datasheet's plots |
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration testbench ends 3.5 us after done. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). ngspice's devices are silent in transient, so no figure here includes noise.
+Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration testbench ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench records 1.3 ms from the supply ramp. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the front end and the baseband apart, joined at det_out by a zero source, with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from amp_in, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.

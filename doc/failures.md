@@ -13,6 +13,7 @@ Each entry is a failure met while the receiver was built and taken through its c
 
 - **Kickback offset of about 10 codes.** Both inputs receive the same common-mode kick (about 0.4 fC) on unequal node capacitances, so the first calibration settled about 65 mV high. Fix: a 32 fF MIM on ref_in, sized to the estimated amp_out load, which brings the flip code within 1 LSB of the ideal.
 - **A mismatch sample beyond the trim range.** Once the detector and amplifier were extracted, their devices took new mismatch draws, and sample 10 calibrated to code 31 with its flip code beyond the trim range at tt and at ss_cold. Its comparator then decided 1 with no signal, and the threshold testbench stopped at that sample. In that run the calibrated codes spread with a sigma of about 4.4 codes against the plan's 0.6 mV (2 codes), and the comparator's input pair of 0.15 um^2 was the largest part of it. Fix: an input pair of W 1 um and L 0.6 um. Over the same 20 samples at tt the codes span 18 to 26 and sample 10 calibrates to 24, and larger latch devices moved nothing (scratch runs of the threshold testbench on the extracted core). The larger pair kicks amp_out about three times harder, 28 mV at tt against 9 mV, so the balancing MIM on ref_in was sized again (below).
+- **Threshold before trim spreads beyond the window.** The stretch row asks for mean plus 3 sigma within 4.5 mV at the nominal code, and the receiver reads 5.36 mV at tt and 5.81 mV at ss_cold (CI run on 3e2b888). The input pair above was the first attempt. Latch devices at four times their area gave a sigma of 0.85 mV against 0.80 mV, and a doubled input pair on top of them 0.73 mV, while the trim settling then missed its bound in 14 of 20 samples from the harder kick (signoff sims at tt in a scratch copy, 2026-12-26). The main amplifier against its replica is the largest static part, 0.63 mV sigma at the input. No fix: the row stays missed, the trim takes the spread out, and the attempts are in doc/records/threshold_untrimmed_attempts.md.
 - **Kickback balance after layout.** With the input pair enlarged and the amplifier extracted, the 4 x 4 um MIM on ref_in left the flip code at 11 against the ideal 10, and a 3 x 3 um MIM gave 9 at ff_hot (signoff sim of calibration at every corner). A 3.5 x 3.5 um MIM gives 10 at every corner (make kickback, doc/records/kickback.txt).
 - **Rt 10% low.** res_xhigh_po gave 3.0 Mohm with no temperature set and 2.68 Mohm once .temp was given, and then it keeps no temperature coefficient in ngspice. Fix: L 406 um for 3.0 Mohm and an LSB of 6.0 mV at the comparator.
 
@@ -35,6 +36,17 @@ Each entry is a failure met while the receiver was built and taken through its c
 ## Receiver
 
 - **Start-up beyond 2 ms.** As the detector bias settles, det_out falls by a PMOS gate-source voltage. Cin couples that step onto the amplifier's gates and drives amp_out to the ground rail, and the loop stays open while the pseudo-resistor alone recharges Cin + Cf. amp_out was 15 mV at 0.5 ms, 0.12 V at 1 ms and 0.41 V at 2 ms against its operating point of 0.54 V (startup bench at tt). Fix: a timer inside the amplifier (about 1 nA into a 530 fF MIM) holds gn to amp_out and gp to its bias and releases by itself after about 190 us at tt and 290 us at ss_cold. A first, stronger pull-down moved the bias nodes by 0.2 V and released at 1.1 ms, so its current is limited to a few nA. Start-up now takes 406 us at tt and 643 us at ss_cold (signoff run of 2026-12-25).
+
+## Chain model
+
+- **Release pole read from its 1/e point.** The first model testbench took the detector's release pole from the time at which det_out recovered to 1/e of the -60 dBm step. The pole moved with the length of the burst before it (1065 kHz after a 0.6 us burst, 1018 kHz after 1.2 us), because det_out settles with two time constants, roughly 0.1 and 0.3 us, and with the shorter burst the model read 4.5% low at -45 dBm against 0.4% with the longer one. Under the planted replica fault the release was too slow to cross 1/e within the record and the testbench stopped with an error instead of a figure. Fix: the pole comes from the share of the step left 0.23 us after the carrier stops, which any release gives. The error is 3.53% at tt (scratch signoff sim of 2026-12-25), and the longer burst, which would take it lower, does not fit in the cost budget (next entry).
+- **Sign-off cost of the model.** The model testbench's two carrier records cost about 57,000 and 51,000 Newton iterations (a burst of 0.8 us at -45 dBm, and 0.6 us at -60 dBm with its release), the same again under the planted replica fault, because a 915 MHz carrier costs about 65,000 iterations per microsecond at the 50 ps step limit whatever the limit above it (a 100 ps limit saved 2%, scratch runs at tt). With 7,266,375 iterations already spent, the whole would have passed 7.5 million. Fix: the supply testbench averages over 5 to 15 us of a 15 us record instead of 15 to 25 us of 25 us, and the start-up record ends at 1.3 ms instead of 2 ms, since the latest corner settles at 811 us and a later one fails the row either way. Power at tt read 2.216 uW against 2.22 uW before, and start-up 510.9 us against 511 us (scratch signoff sims at tt, against the CI run on be6e81c).
+
+## Hardened logic
+
+- **Leakage read from the wrong library.** With several corners in one OpenROAD session, the leakage at the typical corner came from another corner's library (67 nW against 0.74 nW) and the slack moved by a few picoseconds. Fix: flow/report.tcl loads one library a session, and flow/run.tcl runs it once for each.
+- **abc timed the logic at 1 GHz.** The stock synthesis rule passes the SDC's period to abc as if it were in picoseconds, so 1000 ns became 1000 ps. Fix: ABC_CLOCK_PERIOD_IN_PS is set to 1,000,000 in flow/config.mk.
+- **A clean route leaves an empty report.** The detailed router writes nothing into 5_route_drc.rpt when there is no violation, which a count of the report alone cannot tell from a missing run. Fix: the report must exist and its count must equal the last violation count in the route log.
 
 ## Testbenches
 

@@ -1,0 +1,160 @@
+# tidewake datasheet
+
+tidewake is an always-on 915 MHz OOK wake-up receiver IP in SKY130 at 1.8 V. It listens on about 2.2 uW, decodes a 250 kb/s wake pattern at -45 dBm with no bit error at every corner, and trims its own threshold by a successive-approximation search each time it powers up. It is meant for an industrial sensor node on a coin cell, whose main radio is woken by tidewake's data output.
+
+The carrier comes from a 50 ohm antenna port through an L-match outside the core. A subthreshold NMOS detector turns it into a baseband step at det_out, a capacitively coupled current-reuse inverter amplifies that step by 20, and a StrongARM comparator clocked at 1 MHz compares it with a reference held at the amplifier's quiescent level by a matched replica. A 5-bit current DAC shifts the reference through Rt, and the calibration logic sets the DAC's code at power-up so that the threshold sits 3.0 mV above the quiescent level, referred to the amplifier input.
+
+```
+50 ohm -- Cs --+-- rf_in -- Rg -- detector -- det_out -- amplifier -- amp_out ------> comparator --> data
+               L (Q 30)                                   replica --- ref -- Rt -- ref_in --^      ^ clk 1 MHz
+               +-- rf_bias                                                   ^ trim DAC <-- calibration logic
+               bias mirrors (iref 20 nA) --> detector, amplifier, replica, trim DAC
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rf_in | input | detector gate side of the L-match |
+| rf_bias | inout | detector gate bias, the cold end of the match inductor, decoupled by 10 pF inside the core |
+| iref | input | 20 nA bias reference, sunk from vdd |
+| clk | input | 1 MHz comparator and logic clock |
+| trim[4:0] | input | trim DAC code, from the calibration logic |
+| data | output | comparator decision, held by its latch for one clock period |
+| vdd, vss | supply | 1.8 V analog supply and ground |
+
+The calibration logic (rtl/calibration.sv) is hardened on sky130hd and runs from vdig, which equals vdd.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | the receiver's 1 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | level, synchronised by two flip-flops; the search starts once after reset |
+| comp | input | the receiver's data output, sampled on the falling clock edge |
+| trim[4:0] | output | trim code, 21 in reset and after the search the flip code plus 11, clamped at 31 |
+| done | output | asserted when the search has finished |
+| saturated | output | asserted with done when the flip code is 0 or 21 and above |
+
+The match is Cs = 130.4 fF in series from the port and L = 220.1 nH with 42.2 ohm of loss (Q 30) from rf_in to rf_bias. It was computed once from the detector's input admittance at typical on the schematic estimate and is the same at every corner.
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| supply vdd | 1.62 V | 1.80 V | 1.98 V |
+| temperature | 0 C | 27 C | 70 C |
+| carrier | | 915 MHz | |
+| data rate, OOK | | 250 kb/s | |
+| clock | | 1 MHz | |
+| bias reference iref | | 20 nA | |
+
+The corners below are tt (typical, 1.80 V, 27 C), ss_cold (slow, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (fast, 1.98 V, 70 C, resistors and capacitors low).
+
+## Characteristics
+
+Unless a row says otherwise, the figures come from `signoff run` in the CI run of 2026-12-25 on commit 3e2b888, with the detector and amplifier simulated from their capacitance-only extraction and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. The view is named in each table. The CI runs on be6e81c and 3e2b888 gave the same figures wherever the testbench was unchanged.
+
+### Reception
+
+| parameter | condition | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| bit errors | pattern 101 at -45 dBm after a 2 us lead, both clock phases | 0 | 0 | 0 | extracted core |
+| detector step at det_out | -45 dBm, loaded by the amplifier | 29.5 mV | 34.1 mV | 24.3 mV | extracted core |
+| amplifier closed-loop gain | 100 kHz | 19.71 | 19.56 | 19.86 | extracted core |
+| amplifier bandwidth | | 1.10 MHz | 1.15 MHz | 1.02 MHz | extracted core |
+| amplifier high-pass corner | | 2.43 kHz | 1.58 kHz | 3.71 kHz | extracted core |
+| release after a -45 dBm bit | amp_out 1.5 us after the carrier stops, at the amplifier input | 0.014 mV | 0.333 mV | 0.171 mV | extracted core |
+| noise at the amplifier input | .noise, 1 kHz to 1 MHz | 0.33 mV rms | | | extracted core, estimate from .noise |
+| missed wake, 8-bit pattern | -52 dBm, threshold 3.0 mV | 5.6e-13 | | | model, noise estimate from .noise |
+
+The detector step is det_out averaged over the last clock period of the first bit against the lead. The noise is that of amp_out against ref_in referred to the amplifier input by the gain, with Rt's thermal noise added by hand because its body makes no noise in ngspice (0.012 mV of the total). The detector makes 59% of the noise power, its thermal and flicker noise in about equal parts, the amplifier 27% and the bias mirrors 13% (a scratch .noise run of the model testbench's deck at tt with ngspice's summary of each device, not committed). The comparator's own noise is not in the estimate, since ngspice has no periodic noise analysis. At -52 dBm the total noise would have to reach 0.76 mV before a wake was missed once in a thousand.
+
+### Missed-wake curve
+
+![missed-wake curve](missed_wake.png)
+
+The curve is that of the chain model (model/chain.va) at tt for the 8-bit pattern 10110010 after a 2 us carrier-off lead. Each bit is read from the model's amplifier output 1.55 us and 2.45 us after it starts, the two ends of the range in which the sample nearest mid-bit can fall, and the worse phase is plotted. A 1 is missed with probability Q((s - theta) / sigma) and a 0 is taken for a 1 with Q((theta - s) / sigma), where s is the sample referred to the amplifier input, theta the threshold and sigma the noise above (0.35 mV in all). The pattern is missed when any bit is. The threshold is the target of 3.0 mV and the ends of its window, 1.5 and 4.5 mV. With the threshold at 3.0 mV a wake is missed less than once in a million from -52 dBm up, and 3 times in 100,000 at -53 dBm. The plot was made by `make datasheet-plots` on 2026-12-25, whose model run gave the same figures as the CI run.
+
+### Chain model
+
+The model takes every parameter from short transistor runs of the same corner and is compared with the transistors at -45 dBm, where nothing was fitted.
+
+| parameter | tt | source |
+|---|---|---|
+| input device Id/gm, vn | 36.06 mV | operating point |
+| load diode Id/gm, vl | 49.56 mV | operating point |
+| diode share of the load current, k | 0.501 | operating point |
+| gate amplitude per volt of EMF | 13.32 | AC run through the frozen match |
+| release pole | 893 kHz | -60 dBm burst, 0.23 us after the carrier stops |
+| share of the gate amplitude at the channel | 0.906 | -60 dBm burst of 0.6 us, 1.042 mV |
+| detector step at -45 dBm, transistors | 28.91 mV | 0.8 us burst, last 100 ns |
+| detector step at -45 dBm, model | 27.90 mV | same burst |
+| difference (limit 15%) | 3.53% | |
+
+The transistors' step in this table is read at the end of a 0.8 us burst, so it lies a few percent under the settled 29.5 mV of the reception table. The model feeds the same burst through its single release pole, while the real detector settles with two time constants of about 0.1 and 0.3 us, which is most of the 3.5% (doc/failures.md, Chain model).
+
+### Threshold and calibration
+
+| parameter | condition | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|---|
+| threshold after trim at the amplifier input | 20 mismatch samples, limit 1.5 to 4.5 mV | 2.89 to 3.44 mV, mean 3.23 mV | 3.39 to 3.95 mV, mean 3.59 mV | | extracted core |
+| threshold before trim, nominal code 21 | 20 mismatch samples | mean 2.96 mV, sigma 0.80 mV | mean 3.30 mV, sigma 0.84 mV | | extracted core |
+| calibrated codes | 20 mismatch samples at each corner | 18 to 27 over both corners | | | extracted core |
+| calibration | start to done | 28 cycles | 28 cycles | 28 cycles | extracted core, logic in d_cosim |
+| trim step at the comparator | | 5.75 mV | 6.39 mV | 5.08 mV | extracted core |
+| start-up | from a 10 us supply ramp until amp_out, ref and the comparator input difference stay within 2 mV | 511 us | 811 us | 320 us | extracted core |
+| settling from power-up until calibrated | start-up, then start and 30 cycles | 541 us | 841 us | 350 us | sum of the two rows above |
+
+Before trim the threshold spreads too far for the window (mean plus 3 sigma is 5.36 and 5.81 mV). After trim every sample lies within 1.0 mV of the target, the mean 0.23 mV above it at tt and 0.59 mV above it at ss_cold. The logic cannot tell when the bias has settled, so start must follow the supply by at least the start-up time. A host that waits 1 ms after power-up and then asserts start has a calibrated receiver 1.03 ms after power-up at every corner.
+
+### Match
+
+| parameter | tt | ss_cold | ff_hot | view |
+|---|---|---|---|---|
+| S11 at 915 MHz (limit -8 dB, -12 dB at tt) | -22.9 dB | -21.2 dB | -25.7 dB | extracted detector |
+| S11 at 902 MHz | -9.8 dB | -10.1 dB | -9.3 dB | extracted detector |
+| S11 at 928 MHz | -7.3 dB | -7.0 dB | -7.6 dB | extracted detector |
+| detector input capacitance at rf_gate | 9.55 fF | 9.51 fF | 9.59 fF | extracted detector |
+
+![S11 across the band](s11_band.png)
+
+The match of Q 30 is narrower than the 902 to 928 MHz band. S11 stays under -8 dB from 902 MHz up to 926 MHz at tt, 925 MHz at ss_cold and 927 MHz at ff_hot, so S11 rises above -8 dB only in the top 1 to 3 MHz of the band. The band figures come from the s11 testbench's sweep in the CI run on 3e2b888, and the plot from `make datasheet-plots` on 2026-12-25.
+
+### Power
+
+| parameter | condition | tt | ff_hot | view |
+|---|---|---|---|---|
+| analog power | clock running, carrier off, limit 6 uW | 2.22 uW | | extracted core |
+| analog supply current | clock running, limit 6 uA | 1.23 uA | 1.35 uA | extracted core |
+| energy per bit | analog power at 250 kb/s | 8.9 pJ | | extracted core |
+| standard-cell leakage of the logic | sky130hd tt, 25 C, 1.80 V | 0.74 nW | | routed logic |
+| | sky130hd ff, -40 C, 1.95 V | | 1.29 nW | routed logic |
+| | sky130hd ff, 100 C, 1.95 V | | 1.93 uW | routed logic |
+
+The kit has no fast library at 70 C, so the 100 C figure bounds the logic's leakage at ff_hot from above. At that bound the logic would leak almost as much as the analog core draws, and it holds its state only until the search is done.
+
+### Layout
+
+| cell | size | area |
+|---|---|---|
+| detector | 78.0 x 87.7 um | 6,838 um^2 |
+| amplifier | 88.0 x 132.6 um | 11,665 um^2 |
+| core (the two drawn cells) | | 18,503 um^2 |
+| calibration logic, routed on sky130hd | 155 cells | 4,414 um^2 of core |
+
+![detector layout](detector_layout.png)
+![amplifier layout](amplifier_layout.png)
+
+The comparator, trim DAC and bias mirrors are not drawn yet.
+
+### Calibration logic
+
+| parameter | value | run |
+|---|---|---|
+| failures of the logic's own testbench | 0 | Icarus, flip codes 0, 1, 10, 20, 21 and 31, a vote flipped near the flip code, start during reset |
+| outputs unknown after reset | 0 | Icarus |
+| worst setup slack, 1 MHz with a 5% derate | 300.30 ns slow (ss, -40 C, 1.60 V), 300.07 ns fast (ff, -40 C, 1.95 V) | OpenROAD flow |
+| worst hold slack | 0.702 ns slow, 0.211 ns fast | OpenROAD flow |
+| detailed-routing violations | 0 | OpenROAD flow |
+
+The flow is the kit's stock OpenROAD flow on sky130hd with the slow and fast libraries as its corners. The fast library is characterised at 1.95 V, which stands in for the 1.98 V supply corner, and the slow one at 1.60 V for 1.62 V. The flow took 82 s of wall time in the CI run.
