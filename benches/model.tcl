@@ -121,7 +121,10 @@ proc cost_lines {} {
 # vn and vl are Id/gm of the input device and of the load diode, k the diode's
 # share of the load current. The gate amplitude per volt of EMF comes through
 # the frozen match at 915 MHz, and the amplifier's gain and corners from amp_in.
-# KLU gives wrong .noise results, so this run keeps the Sparse solver.
+# KLU gives wrong .noise results, so this run keeps the Sparse solver. The
+# comparator samples whatever reaches its inputs, so the noise that the
+# missed-wake estimate uses runs from 10 Hz to 100 MHz; the second noise run
+# covers the plan's band of 1 kHz to 1 MHz.
 set devices [detector_devices [bench::setting SIGNOFF_NETLIST]]
 set small_signal_run [bench::start model_small_signal [list \
     {*}[front_end "vcarrier carrier 0 dc 0 ac 1"] \
