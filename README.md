@@ -15,7 +15,7 @@ Every multifinger RF device takes its drain and source areas, perimeters and gat
 
 ## Results
 
-All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit 3e2b888. The rows that were there before gave the same figures as the CI run on be6e81c. doc/datasheet.md gathers them by function, with the view of each. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
+All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit 3e2b888. The rows that were there before gave the same figures as the CI run on be6e81c, and the CI run on 249b2d0 gave the same figures and iteration counts as that on 3e2b888. doc/datasheet.md gathers them by function, with the view of each. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -52,7 +52,7 @@ The corners below are tt (typical, 1.80 V, 27 C), ss_cold (slow, 1.62 V, 0 C, re
 
 ## Characteristics
 
-Unless a row says otherwise, the figures come from `signoff run` in the CI run of 2026-12-25 on commit 3e2b888, with the detector and amplifier simulated from their capacitance-only extraction and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. The view is named in each table. The CI runs on be6e81c and 3e2b888 gave the same figures wherever the testbench was unchanged.
+Unless a row says otherwise, the figures come from `signoff run` in the CI run of 2026-12-25 on commit 3e2b888, with the detector and amplifier simulated from their capacitance-only extraction and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. The view is named in each table. The CI runs on be6e81c and 3e2b888 gave the same figures wherever the testbench was unchanged, and the CI run on 249b2d0 the same as that on 3e2b888.
 
 ### Reception
 
@@ -73,7 +73,7 @@ The detector step is det_out averaged over the last clock period of the first bi
 
 ![missed-wake curve](missed_wake.png)
 
-The curve is that of the chain model (model/chain.va) at tt for the 8-bit pattern 10110010 after a 2 us carrier-off lead. Each bit is read from the model's amplifier output 1.55 us and 2.45 us after it starts, the two ends of the range in which the sample nearest mid-bit can fall, and the worse phase is plotted. A 1 is missed with probability Q((s - theta) / sigma) and a 0 is taken for a 1 with Q((theta - s) / sigma), where s is the sample referred to the amplifier input, theta the threshold and sigma the noise above (0.35 mV in all). The pattern is missed when any bit is. The threshold is the target of 3.0 mV and the ends of its window, 1.5 and 4.5 mV. With the threshold at 3.0 mV a wake is missed less than once in a million from -52 dBm up, and 3 times in 100,000 at -53 dBm. The plot was made by `make datasheet-plots` on 2026-12-25, whose model run gave the same figures as the CI run.
+The curve is that of the chain model (model/chain.va) at tt for the 8-bit pattern 10110010 after a 2 us carrier-off lead. Each bit is read from the model's amplifier output 1.55 us and 2.45 us after it starts, the two ends of the range in which the sample nearest mid-bit can fall, and the worse phase is plotted. A 1 is missed with probability Q((s - theta) / sigma) and a 0 is taken for a 1 with Q((theta - s) / sigma), where s is the sample referred to the amplifier input, theta the threshold and sigma the noise at the comparator input from 10 Hz to 100 MHz with Rt's added, 0.35 mV at the amplifier input. The pattern is missed when any bit is. The threshold is the target of 3.0 mV and the ends of its window, 1.5 and 4.5 mV. With the threshold at 3.0 mV a wake is missed less than once in a million from -52 dBm up, and 3 times in 100,000 at -53 dBm. The plot was made by `make datasheet-plots` on 2026-12-25, whose model run gave the same figures as the CI run.
 
 ### Chain model
 
