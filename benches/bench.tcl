@@ -63,17 +63,37 @@ proc bench::root_path {line} {
     return "$head./[file tail $file]$tail"
 }
 
-# The receiver level and the match, the supply, the 20 nA reference and the
-# 1 MHz clock with 5 ns edges through 1 kohm, whose first rising edge is given.
-proc bench::receiver_sources {first_edge} {
+# The receiver level and the match, the supply and the 20 nA reference
+proc bench::receiver_supplies {} {
     variable root
     return [list \
         ".include \"[file join $root tcl receiver.spice]\"" \
         ".include \"[file join $root benches rf_match.inc]\"" \
         "vsupply vdd 0 \{vdd\}" \
-        "iref vdd iref 20n" \
+        "iref vdd iref 20n"]
+}
+
+# The same with the 1 MHz clock, 5 ns edges through 1 kohm, whose first rising
+# edge is given
+proc bench::receiver_sources {first_edge} {
+    return [list {*}[bench::receiver_supplies] \
         "vclock clock_source 0 pulse(0 \{vdig\} $first_edge 5n 5n 495n 1u)" \
         "rclock clock_source clk 1k"]
+}
+
+# Carrier envelope of a bit pattern after a carrier-off lead, as PWL pairs
+proc bench::envelope {pattern lead bit_time edge} {
+    set envelope [list 0 0]
+    set time $lead
+    set level 0
+    foreach bit $pattern {
+        if {$bit != $level} {
+            lappend envelope $time $level [expr {$time + $edge}] $bit
+            set level $bit
+        }
+        set time [expr {$time + $bit_time}]
+    }
+    return $envelope
 }
 
 proc bench::static_code {code level} {

@@ -43,16 +43,7 @@ set code [expr {int(round([dict get [measure::read_values [bench::finish $calibr
 puts "code = $code"
 
 # ENVELOPE
-set envelope [list 0 0]
-set time $lead
-set level 0
-foreach bit $pattern {
-    if {$bit != $level} {
-        lappend envelope $time $level [expr {$time + $edge}] $bit
-        set level $bit
-    }
-    set time [expr {$time + $bit_time}]
-}
+set envelope [bench::envelope $pattern $lead $bit_time $edge]
 
 # RELEASE
 # amp_out 1.5 us after the carrier of the first bit has stopped, against the

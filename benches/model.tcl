@@ -55,7 +55,7 @@ proc detector_devices {netlist} {
         if {[regexp {[][]} $name]} {
             return -code error "detector device $name cannot be probed by name; run the extracted detector"
         }
-        set probe "@m.xfe.xdet.$name.m$model"
+        set probe "@m.xrx.xfe.xdet.$name.m$model"
         set ends [list $drain $source]
         if {[string match *nfet* $model] && $gate eq "rf_gate"} {
             dict lappend devices input $probe
@@ -83,28 +83,19 @@ proc sum_of {probes field} {
 }
 
 # FRONT END
-# The receiver's two halves are placed apart so that det_out is reachable. A
-# series source there drives the amplifier's input for its AC run and is zero
-# otherwise. The clock is held low and the trim code is the nominal one.
+# The receiver with its match, the clock held low and the nominal trim code
 proc front_end {source} {
-    global code root
+    global code
     return [list \
         {*}[bench::models] \
-        ".include \"[file join $root tcl receiver.spice]\"" \
-        ".include \"[file join $root benches rf_match.inc]\"" \
-        "vsupply vdd 0 \{vdd\}" \
-        "iref vdd iref 20n" \
+        {*}[bench::receiver_supplies] \
         "vclock clock_source 0 0" \
         "rclock clock_source clk 1k" \
         {*}[bench::static_code $code {{vdig}}] \
         $source \
         "rsource carrier port 50" \
         "xmatch port rf_in rf_bias rf_match" \
-        "xfe rf_in rf_bias ibias_det det_out vdd 0 front_end" \
-        "vsense det_out amp_in dc 0 ac 0" \
-        "xbb amp_in ibias_det iref clk trim4 trim3 trim2 trim1 trim0 data vdd 0 baseband" \
-        "cw_det_out det_out 0 3f" \
-        "cw_ibias_det ibias_det 0 5f"]
+        "xrx rf_in rf_bias iref clk trim4 trim3 trim2 trim1 trim0 data vdd 0 receiver"]
 }
 
 proc burst {on off {level 1}} {
@@ -120,7 +111,8 @@ proc cost_lines {} {
 # SMALL SIGNAL AND NOISE
 # vn and vl are Id/gm of the input device and of the load diode, k the diode's
 # share of the load current. The gate amplitude per volt of EMF comes through
-# the frozen match at 915 MHz, and the amplifier's gain and corners from amp_in.
+# the frozen match at 915 MHz, and the amplifier's gain and corners from det_out,
+# driven there by a current.
 # KLU gives wrong .noise results, so this run keeps the Sparse solver. The
 # comparator samples whatever reaches its inputs, so the noise that the
 # missed-wake estimate uses runs from 10 Hz to 100 MHz; the second noise run
@@ -128,14 +120,15 @@ proc cost_lines {} {
 set devices [detector_devices [bench::setting SIGNOFF_NETLIST]]
 set small_signal_run [bench::start model_small_signal [list \
     {*}[front_end "vcarrier carrier 0 dc 0 ac 1"] \
-    "iinject 0 xbb.ref_in dc 0 ac 0" \
+    "idrive 0 xrx.det_out dc 0 ac 0" \
+    "iinject 0 xrx.xbb.ref_in dc 0 ac 0" \
     ".options sparse" \
     ".control" \
     "set num_threads=1" \
     "op" \
-    "let vq = v(det_out)" \
-    "let vo = v(xbb.amp_out)" \
-    "let input_vds = v(xfe.xdet.[dict get $devices drain])" \
+    "let vq = v(xrx.det_out)" \
+    "let vo = v(xrx.xbb.amp_out)" \
+    "let input_vds = v(xrx.xfe.xdet.[dict get $devices drain])" \
     "let input_id = [sum_of [dict get $devices input] id]" \
     "let input_gm = [sum_of [dict get $devices input] gm]" \
     "let diode_id = [sum_of [dict get $devices diode] id]" \
@@ -146,22 +139,22 @@ set small_signal_run [bench::start model_small_signal [list \
     "let k = diode_id / (diode_id + source_id)" \
     "print vq vo vn vl k input_id input_vds" \
     "ac lin 1 $carrier $carrier" \
-    "let am = mag(v(xfe.rf_gate))" \
+    "let am = mag(v(xrx.xfe.rf_gate))" \
     "print am" \
     "alter vcarrier ac = 0" \
-    "alter vsense ac = 1" \
+    "alter idrive ac = 1" \
     "ac dec 40 10 100meg" \
-    "let gain_curve = mag(v(xbb.amp_out) / v(amp_in))" \
+    "let gain_curve = mag(v(xrx.xbb.amp_out) / v(xrx.det_out))" \
     "meas ac gain find gain_curve at=100k" \
     "meas ac gain_peak max gain_curve" \
     "let corner = gain_peak / sqrt(2)" \
     "meas ac fbw when gain_curve=corner fall=last" \
     "meas ac fhp when gain_curve=corner rise=1" \
-    "alter vsense ac = 0" \
+    "alter idrive ac = 0" \
     "alter iinject ac = 1" \
     "ac dec 40 10 100meg" \
-    "let rt_curve = mag(v(xbb.ref_in) - v(xbb.ref))" \
-    "let node_curve = mag(v(xbb.ref_in))" \
+    "let rt_curve = mag(v(xrx.xbb.ref_in) - v(xrx.xbb.ref))" \
+    "let node_curve = mag(v(xrx.xbb.ref_in))" \
     "meas ac rt find rt_curve at=10" \
     "meas ac node_low find node_curve at=10" \
     "let node_corner = node_low / sqrt(2)" \
@@ -169,10 +162,10 @@ set small_signal_run [bench::start model_small_signal [list \
     "let ref_in_c = 1 / (2 * pi * ref_in_pole * node_low)" \
     "print ref_in_c" \
     "alter iinject ac = 0" \
-    "noise v(xbb.amp_out, xbb.ref_in) vsense dec 10 10 100meg" \
+    "noise v(xrx.xbb.amp_out, xrx.xbb.ref_in) vcarrier dec 10 10 100meg" \
     "let sampled_noise = onoise_total" \
     "print sampled_noise" \
-    "noise v(xbb.amp_out, xbb.ref_in) vsense dec 10 1k 1meg" \
+    "noise v(xrx.xbb.amp_out, xrx.xbb.ref_in) vcarrier dec 10 1k 1meg" \
     "let band_noise = onoise_total" \
     "print band_noise" \
     {*}[cost_lines] \
@@ -190,18 +183,18 @@ proc carrier_deck {dbm on off stop} {
     global carrier
     set release_measures {}
     if {$stop > $off} {
-        lappend release_measures [format "meas tran released find v(det_out) at=%.6g" $stop]
+        lappend release_measures [format "meas tran released find v(xrx.det_out) at=%.6g" $stop]
     }
     return [list \
         {*}[front_end "venvelope envelope 0 pwl([burst $on $off])"] \
         [format "bcarrier carrier 0 v = %.6g * v(envelope) * sin(%.10g * time)" [emf_peak $dbm] [expr {2 * acos(-1) * $carrier}]] \
-        ".save v(det_out)" \
+        ".save v(xrx.det_out)" \
         [format ".tran 0.1n %.6g 0 50p" $stop] \
         ".control" \
         "set num_threads=1" \
         "run" \
-        "meas tran rest find v(det_out) at=0" \
-        [format "meas tran burst avg v(det_out) from=%.6g to=%.6g" [expr {$off - 100e-9}] $off] \
+        "meas tran rest find v(xrx.det_out) at=0" \
+        [format "meas tran burst avg v(xrx.det_out) from=%.6g to=%.6g" [expr {$off - 100e-9}] $off] \
         {*}$release_measures \
         {*}[cost_lines] \
         ".endc"]
@@ -312,16 +305,7 @@ set powers {}
 for {set dbm -60} {$dbm <= -40} {incr dbm} {
     lappend powers $dbm
 }
-set envelope [list 0 0]
-set time $lead
-set level 0
-foreach bit $pattern {
-    if {$bit != $level} {
-        lappend envelope $time $level [expr {$time + $edge}] $bit
-        set level $bit
-    }
-    set time [expr {$time + $bit_time}]
-}
+set envelope [bench::envelope $pattern $lead $bit_time $edge]
 set stop [expr {$lead + [llength $pattern] * $bit_time}]
 set reference [expr {$vo + $gain * 1e-3 * $target_mv}]
 
