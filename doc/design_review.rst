@@ -80,7 +80,7 @@ A later reading of the plan raised three cases. Each was run on the first receiv
 Second round
 ------------
 
-A reviewer read the plan's later parts against the simulated figures of the first receiver. Each case was worked by hand. The last column names the run that covers it; "CI" there is the CI run of 2026-12-25 on 3e2b888.
+A reviewer read the plan's later parts against the simulated figures of the first receiver. Each case was worked by hand. The last column names the run that covers it; "CI" there is the CI run of 2026-12-26 on 3aea927.
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +93,11 @@ A reviewer read the plan's later parts against the simulated figures of the firs
    * - R10. With the load split at k = 0.5 the step follows n Ut ln(1 + (I0(A/n Ut) - 1)/k), so a square-law model scaled at -60 dBm (1.45 mV) predicts 46 mV at -45 dBm against 33 mV, 38% high, and the model's 15% row fails with no fault planted.
      - serious
      - The model follows the detector's own law, with vn, vl and k from the operating point and only a scale from the -60 dBm run; nothing is fitted at -45 dBm.
-     - model_detector at tt in CI: vn 36.1 mV, vl 49.6 mV and k 0.501 from the operating point, the amplitude share 0.906 from the -60 dBm burst, and 27.90 mV from the model against 28.91 mV from the transistors at -45 dBm, 3.53% apart.
+     - model_detector at tt in CI: vn 36.1 mV, vl 49.6 mV and k 0.501 from the operating point, the amplitude share 0.919 from the -60 dBm burst, and 28.50 mV from the model against 28.93 mV from the transistors at -45 dBm, 1.51% apart.
    * - R11. A cascode that leaves the input device 45 mV of rest drain-source voltage lowers the -60 dBm gain by 23% as well as the -45 dBm step, so a model scaled at -60 dBm reads only 14% high and the model fault escapes.
      - moderate
      - The fault is set by its rest drain-source voltage near one Ut and checked once to give a model error above 20% at typical.
-     - the fault replica_cascode_shorted in CI, caught by model_detector at tt: the replica cascode strapped drain to source leaves the input device 40.5 mV of rest drain-source voltage (1.5 Ut) and the model misses the transistors by 63% (56.9 mV against 21.0 mV). The same patch was run once beforehand by signoff sim at tt in a scratch copy, with the same figures.
+     - the fault replica_cascode_shorted in CI, caught by model_detector at tt: the replica cascode strapped drain to source leaves the input device 40.5 mV of rest drain-source voltage (1.5 Ut) and the model misses the transistors by 64% (57.0 mV against 20.7 mV). The same patch was run once beforehand by signoff sim at tt in a scratch copy, on the testbench's earlier form, which gave 63%.
    * - R12. With the margin of 11 codes a flip code of 21 clamps to 31 and keeps only 10 codes of margin, while the plan asserted saturated only above 21.
      - moderate
      - saturated is asserted for a flip code of 0, or once the flip code plus the margin passes 31, that is from 21 up; rtl/calibration.sv already does so.

@@ -15,7 +15,7 @@ Every multifinger RF device takes its drain and source areas, perimeters and gat
 
 ## Results
 
-All figures come from `signoff run` of the three configurations in the CI run of 2026-12-25 on a clean clone of commit 3e2b888. The rows that were there before gave the same figures as the CI run on be6e81c, and the CI run on 249b2d0 gave the same figures and iteration counts as that on 3e2b888. doc/datasheet.md gathers them by function, with the view of each. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
+All figures come from `signoff run` of the three configurations in the CI run of 2026-12-26 on a clean clone of commit 3aea927. The rows that were there before gave the same figures as the CI run on be6e81c. The chain model's figures moved from those of the CI runs on 3e2b888, 249b2d0 and b26baf7 when its testbench stopped splitting the receiver level (doc/failures.md, Chain model); every other figure of those runs is the same. doc/datasheet.md gathers them by function, with the view of each. The detector and the amplifier are simulated from their capacitance-only extraction in every row, and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. Threshold figures cover 20 mismatch samples at each listed corner. The extracted netlists put the devices in another order, so the mismatch samples are a new draw of the same distribution.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -28,8 +28,8 @@ All figures come from `signoff run` of the three configurations in the CI run of
 | analog supply current, clock running | 6 uA | | | 1.35 uA |
 | amplifier loop phase margin | 45 deg | 104.7 deg | 104.7 deg | 103.7 deg |
 | start-up from a 10 us supply ramp: the latest of amp_out, ref and the comparator input difference | 1000 us | 511 us | 811 us | 320 us |
-| chain model's detector step at -45 dBm against the transistors' | 15% | 3.53% | | |
-| missed wake of the 8-bit pattern at -52 dBm, model and noise from .noise (stretch) | 1000 ppm | 5.6e-7 ppm | | |
+| chain model's detector step at -45 dBm against the transistors' | 15% | 1.51% | | |
+| missed wake of the 8-bit pattern at -52 dBm, model and noise from .noise (stretch) | 1000 ppm | 2.3e-8 ppm | | |
 | failures of the logic's own testbench | 0 | 0 | | |
 | logic outputs unknown after reset | 0 | 0 | | |
 | worst setup slack of the routed logic, slow and fast libraries, 5% derate | 0 ns | 300.07 ns | | |
@@ -69,11 +69,11 @@ All three configurations give SIGNOFF PASS. The receiver's meets every binding r
 
 ### Chain model, logic and flow
 
-model/chain.va describes the chain for OpenVAF in four continuous blocks: the match's gain, the detector's own law det_out = vq - vl ln(1 + (I0(A/vn) - 1)/k) through its release pole, the amplifier's gain band-passed between its corners, and a tanh comparator. benches/model.tcl takes every parameter from transistor runs of the corner it runs: an operating point and AC runs of the front end with the amplifier's input as its load, and two 915 MHz bursts at -60 and -45 dBm with the clock held. Only the share of the gate amplitude that reaches the channel is set, from the -60 dBm burst; the model then reads 27.90 mV at -45 dBm against the transistors' 28.91 mV on the same burst. The same testbench runs the 8-bit pattern 10110010 through the model from -60 to -40 dBm and turns the samples at 1.55 and 2.45 us into bits into the missed-wake curve of the datasheet, with the noise at the comparator input from .noise (0.35 mV at the amplifier input, Rt's thermal noise added by hand).
+model/chain.va describes the chain for OpenVAF in four continuous blocks: the match's gain, the detector's own law det_out = vq - vl ln(1 + (I0(A/vn) - 1)/k) through its release pole, the amplifier's gain band-passed between its corners, and a tanh comparator. benches/model.tcl takes every parameter from transistor runs of the corner it runs: an operating point and AC runs of the front end with the amplifier's input as its load, and two 915 MHz bursts at -60 and -45 dBm with the clock held. Only the share of the gate amplitude that reaches the channel is set, from the -60 dBm burst; the model then reads 28.50 mV at -45 dBm against the transistors' 28.93 mV on the same burst. The same testbench runs the 8-bit pattern 10110010 through the model from -60 to -40 dBm and turns the samples at 1.55 and 2.45 us into bits into the missed-wake curve of the datasheet, with the noise at the comparator input from .noise (0.35 mV at the amplifier input, Rt's thermal noise added by hand).
 
-rtl/calibration_tb.sv checks the logic around a behavioural comparator and DAC at flip codes 0, 1, 10, 20, 21 and 31, with one vote flipped near the flip code, start during reset and a reset during a search; each search takes 28 cycles. rtl/reset_tb.sv counts unknown outputs after reset. flow/run.tcl runs the kit's stock OpenROAD flow on sky130hd at 1 MHz with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries as its corners and a 5% derate, then times the routed design one library at a time: 155 cells on 4,414 um^2, setup slack 300.30 and 300.07 ns, hold slack 0.702 and 0.211 ns, no routing violation, and 0.74 nW of leakage at tt (1.29 nW at ff -40 C, 1.93 uW at ff 100 C). The fast library's 1.95 V stands in for 1.98 V. The flow took 82 s of wall time in CI.
+rtl/calibration_tb.sv checks the logic around a behavioural comparator and DAC at flip codes 0, 1, 10, 20, 21 and 31, with one vote flipped near the flip code, start during reset and a reset during a search; each search takes 28 cycles. rtl/reset_tb.sv counts unknown outputs after reset. flow/run.tcl runs the kit's stock OpenROAD flow on sky130hd at 1 MHz with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries as its corners and a 5% derate, then times the routed design one library at a time: 155 cells on 4,414 um^2, setup slack 300.30 and 300.07 ns, hold slack 0.702 and 0.211 ns, no routing violation, and 0.74 nW of leakage at tt (1.29 nW at ff -40 C, 1.93 uW at ff 100 C). The fast library's 1.95 V stands in for 1.98 V. The flow took 79 s of wall time in CI.
 
-The two planted faults of this part, both caught: the replica cascode strapped drain to source in the detector's layout (tests/faults/replica_cascode_shorted.patch) leaves the input device 40 mV of rest drain-source voltage, and the model then misses the transistors by 63% at -45 dBm; the margin added without its clamp (tests/faults/margin_without_clamp.patch) wraps flip codes 21 and 31 to codes 0 and 10, which the logic's testbench counts as 2 failures.
+The two planted faults of this part, both caught: the replica cascode strapped drain to source in the detector's layout (tests/faults/replica_cascode_shorted.patch) leaves the input device 40 mV of rest drain-source voltage, and the model then misses the transistors by 64% at -45 dBm; the margin added without its clamp (tests/faults/margin_without_clamp.patch) wraps flip codes 21 and 31 to codes 0 and 10, which the logic's testbench counts as 2 failures.
 
 ### Drawn core
 
@@ -98,6 +98,8 @@ The specification asks how far the schematic estimates of the detector's gate ca
 
 The extracted input capacitance lies 0.6 fF above the 8.96 fF that the match was tuned to, well inside the +/-2.5 fF of the stretch row's window. The extracted wiring of rf_gate, 2.6 fF against the 2 fF estimate (signoff extract of the detector), is about the whole difference. The areas of the input device's strips come out 8% larger than the procedure counts, because the kit's generator draws contacts further from the gate than the licon rules that the procedure uses (rfmos_generator_strips in signoff/pending).
 
+The sizes are the bounding boxes of the GDS that `make layout` writes, the same in every CI run since be6e81c.
+
 | drawn cell | size | area |
 |---|---|---|
 | detector | 78.0 x 87.7 um | 6,838 um^2 |
@@ -112,17 +114,17 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 
 | testbench | runs | iterations | largest run | CPU |
 |---|---|---|---|---|
-| decode | 9 | 4,199,852 | 705,335 | 2,607 s |
-| threshold | 120 | 2,750,625 | 39,457 | 1,764 s |
-| model, and its planted fault | 14 | 235,454 | 57,020 | 149 s |
-| calibration | 3 | 154,133 | 61,036 | 101 s |
-| startup | 3 | 42,405 | 14,363 | 30 s |
-| supply | 2 | 33,879 | 18,211 | 22 s |
-| trim, and its planted fault | 6 | 31,647 | 5,486 | 24 s |
-| s11 and stability, in the receiver and in the drawn blocks' own configurations, with the layout fault | 15 | 11,454 | 2,076 | 13 s |
-| all | 172 | 7,459,449 | 705,335 | 4,710 s |
+| decode | 9 | 4,199,852 | 705,335 | 2,738 s |
+| threshold | 120 | 2,750,625 | 39,457 | 1,829 s |
+| model, and its planted fault | 14 | 223,667 | 54,754 | 142 s |
+| calibration | 3 | 154,133 | 61,036 | 112 s |
+| startup | 3 | 42,405 | 14,363 | 37 s |
+| supply | 2 | 33,879 | 18,211 | 25 s |
+| trim, and its planted fault | 6 | 31,647 | 5,486 | 26 s |
+| s11 and stability, in the receiver and in the drawn blocks' own configurations, with the layout fault | 15 | 11,454 | 2,076 | 14 s |
+| all | 172 | 7,447,662 | 705,335 | 4,921 s |
 
-These are the counts of the same CI run, alone on 8 cores, whose wall time was 898 s. Iterations repeat from run to run, while CPU time grows with the load. The model's two 915 MHz bursts cost about 108,000 iterations and its planted fault as much again, so the supply record was cut to 15 us and the start-up record to 1.3 ms (doc/failures.md, Chain model). That leaves 40,551 iterations of the budget. The logic's testbench and the flow run no ngspice.
+These are the counts of the same CI run, alone on 8 cores, whose wall time was 930 s. Iterations repeat from run to run, while CPU time grows with the load. The model's two 915 MHz bursts cost about 101,000 iterations and its planted fault as much again, so the supply record was cut to 15 us and the start-up record to 1.3 ms (doc/failures.md, Chain model). That leaves 52,338 iterations of the budget. The logic's testbench and the flow run no ngspice.
 
 ### Sweeps outside CI
 
@@ -197,4 +199,4 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayou
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration testbench ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench records 1.3 ms from the supply ramp. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the front end and the baseband apart, joined at det_out by a zero source, with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from amp_in, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.
+Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration testbench first and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration testbench ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench records 1.3 ms from the supply ramp. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.

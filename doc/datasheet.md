@@ -52,7 +52,7 @@ The corners below are tt (typical, 1.80 V, 27 C), ss_cold (slow, 1.62 V, 0 C, re
 
 ## Characteristics
 
-Unless a row says otherwise, the figures come from `signoff run` in the CI run of 2026-12-25 on commit 3e2b888, with the detector and amplifier simulated from their capacitance-only extraction and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. The view is named in each table. The CI runs on be6e81c and 3e2b888 gave the same figures wherever the testbench was unchanged, and the CI run on 249b2d0 the same as that on 3e2b888.
+Unless a row says otherwise, the figures come from `signoff run` in the CI run of 2026-12-26 on commit 3aea927, with the detector and amplifier simulated from their capacitance-only extraction and the comparator, trim DAC and bias mirrors from their schematics with estimated wire loads. The view is named in each table. The CI run on be6e81c gave the same figures wherever the testbench was unchanged.
 
 ### Reception
 
@@ -65,15 +65,15 @@ Unless a row says otherwise, the figures come from `signoff run` in the CI run o
 | amplifier high-pass corner | | 2.43 kHz | 1.58 kHz | 3.71 kHz | extracted core |
 | release after a -45 dBm bit | amp_out 1.5 us after the carrier stops, at the amplifier input | 0.014 mV | 0.333 mV | 0.171 mV | extracted core |
 | noise at the amplifier input | .noise, 1 kHz to 1 MHz | 0.33 mV rms | | | extracted core, estimate from .noise |
-| missed wake, 8-bit pattern | -52 dBm, threshold 3.0 mV | 5.6e-13 | | | model, noise estimate from .noise |
+| missed wake, 8-bit pattern | -52 dBm, threshold 3.0 mV | 2.3e-14 | | | model, noise estimate from .noise |
 
-The detector step is det_out averaged over the last clock period of the first bit against the lead. The noise is that of amp_out against ref_in referred to the amplifier input by the gain, with Rt's thermal noise added by hand because its body makes no noise in ngspice (0.012 mV of the total). The detector makes 59% of the noise power, its thermal and flicker noise in about equal parts, the amplifier 27% and the bias mirrors 13% (a scratch .noise run of the model testbench's deck at tt with ngspice's summary of each device, not committed). The comparator's own noise is not in the estimate, since ngspice has no periodic noise analysis. At -52 dBm the total noise would have to reach 0.76 mV before a wake was missed once in a thousand.
+The detector step is det_out averaged over the last clock period of the first bit against the lead. The noise is that of amp_out against ref_in referred to the amplifier input by the gain, with Rt's thermal noise added by hand because its body makes no noise in ngspice (0.012 mV of the total). The detector makes 59% of the noise power, its thermal and flicker noise in about equal parts, the amplifier 27% and the bias mirrors 13% (a scratch .noise run of the model testbench's deck at tt with ngspice's summary of each device, not committed). The comparator's own noise is not in the estimate, since ngspice has no periodic noise analysis. At -52 dBm the total noise would have to reach 0.83 mV before a wake was missed once in a thousand.
 
 ### Missed-wake curve
 
 ![missed-wake curve](missed_wake.png)
 
-The curve is that of the chain model (model/chain.va) at tt for the 8-bit pattern 10110010 after a 2 us carrier-off lead. Each bit is read from the model's amplifier output 1.55 us and 2.45 us after it starts, the two ends of the range in which the sample nearest mid-bit can fall, and the worse phase is plotted. A 1 is missed with probability Q((s - theta) / sigma) and a 0 is taken for a 1 with Q((theta - s) / sigma), where s is the sample referred to the amplifier input, theta the threshold and sigma the noise at the comparator input from 10 Hz to 100 MHz with Rt's added, 0.35 mV at the amplifier input. The pattern is missed when any bit is. The threshold is the target of 3.0 mV and the ends of its window, 1.5 and 4.5 mV. With the threshold at 3.0 mV a wake is missed less than once in a million from -52 dBm up, and 3 times in 100,000 at -53 dBm. The plot was made by `make datasheet-plots` on 2026-12-25, whose model run gave the same figures as the CI run.
+The curve is that of the chain model (model/chain.va) at tt for the 8-bit pattern 10110010 after a 2 us carrier-off lead. Each bit is read from the model's amplifier output 1.55 us and 2.45 us after it starts, the two ends of the range in which the sample nearest mid-bit can fall, and the worse phase is plotted. A 1 is missed with probability Q((s - theta) / sigma) and a 0 is taken for a 1 with Q((theta - s) / sigma), where s is the sample referred to the amplifier input, theta the threshold and sigma the noise at the comparator input from 10 Hz to 100 MHz with Rt's added, 0.35 mV at the amplifier input. The pattern is missed when any bit is. The threshold is the target of 3.0 mV and the ends of its window, 1.5 and 4.5 mV. With the threshold at 3.0 mV a wake is missed less than once in a million from -52 dBm up, and 7 times in a million at -53 dBm. The plot was made by `make datasheet-plots` on 2026-12-26 on the sources of 3aea927, whose model run gave the same figures as the CI run.
 
 ### Chain model
 
@@ -85,13 +85,13 @@ The model takes every parameter from short transistor runs of the same corner an
 | load diode Id/gm, vl | 49.56 mV | operating point |
 | diode share of the load current, k | 0.501 | operating point |
 | gate amplitude per volt of EMF | 13.32 | AC run through the frozen match |
-| release pole | 893 kHz | -60 dBm burst, 0.23 us after the carrier stops |
-| share of the gate amplitude at the channel | 0.906 | -60 dBm burst of 0.6 us, 1.042 mV |
-| detector step at -45 dBm, transistors | 28.91 mV | 0.8 us burst, last 100 ns |
-| detector step at -45 dBm, model | 27.90 mV | same burst |
-| difference (limit 15%) | 3.53% | |
+| release pole | 866 kHz | -60 dBm burst, 0.23 us after the carrier stops |
+| share of the gate amplitude at the channel | 0.919 | -60 dBm burst of 0.6 us, 1.067 mV |
+| detector step at -45 dBm, transistors | 28.93 mV | 0.8 us burst, last 100 ns |
+| detector step at -45 dBm, model | 28.50 mV | same burst |
+| difference (limit 15%) | 1.51% | |
 
-The transistors' step in this table is read at the end of a 0.8 us burst, so it lies a few percent under the settled 29.5 mV of the reception table. The model feeds the same burst through its single release pole, while the real detector settles with two time constants of about 0.1 and 0.3 us, which is most of the 3.5% (doc/failures.md, Chain model).
+The transistors' step in this table is read at the end of a 0.8 us burst, so it lies a few percent under the settled 29.5 mV of the reception table. The model feeds the same burst through its single release pole, while the real detector settles with two time constants of about 0.1 and 0.3 us. The -60 dBm step of about 1 mV sits near the simulator's tolerance on a 1.1 V node, so it reads to about 1% (1.066 and 1.078 mV at reltol of 3e-5 and 1e-5), and the difference at -45 dBm moves with it (doc/failures.md, Chain model).
 
 ### Threshold and calibration
 
@@ -118,7 +118,7 @@ Before trim the threshold spreads too far for the window (mean plus 3 sigma is 5
 
 ![S11 across the band](s11_band.png)
 
-The match of Q 30 is narrower than the 902 to 928 MHz band. S11 stays under -8 dB from 902 MHz up to 926 MHz at tt, 925 MHz at ss_cold and 927 MHz at ff_hot, so S11 rises above -8 dB only in the top 1 to 3 MHz of the band. The band figures come from the s11 testbench's sweep in the CI run on 3e2b888, and the plot from `make datasheet-plots` on 2026-12-25.
+The match of Q 30 is narrower than the 902 to 928 MHz band. S11 stays under -8 dB from 902 MHz up to 926 MHz at tt, 925 MHz at ss_cold and 927 MHz at ff_hot, so S11 rises above -8 dB only in the top 1 to 3 MHz of the band. The band figures come from the s11 testbench's sweep in the CI run on 3aea927, and the plot from `make datasheet-plots` on 2026-12-26.
 
 ### Power
 
@@ -141,6 +141,8 @@ The kit has no fast library at 70 C, so the 100 C figure bounds the logic's leak
 | amplifier | 88.0 x 132.6 um | 11,665 um^2 |
 | core (the two drawn cells) | | 18,503 um^2 |
 | calibration logic, routed on sky130hd | 155 cells | 4,414 um^2 of core |
+
+The drawn cells' sizes are the bounding boxes of the GDS that `make layout` writes, the same in every CI run since be6e81c, and the logic's are from the flow in the CI run on 3aea927. The pictures come from `make layout-plots`.
 
 ![detector layout](detector_layout.png)
 ![amplifier layout](amplifier_layout.png)

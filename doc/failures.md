@@ -39,7 +39,8 @@ Each entry is a failure met while the receiver was built and taken through its c
 
 ## Chain model
 
-- **Release pole read from its 1/e point.** The first model testbench took the detector's release pole from the time at which det_out recovered to 1/e of the -60 dBm step. The pole moved with the length of the burst before it (1065 kHz after a 0.6 us burst, 1018 kHz after 1.2 us), because det_out settles with two time constants, roughly 0.1 and 0.3 us, and with the shorter burst the model read 4.5% low at -45 dBm against 0.4% with the longer one. Under the planted replica fault the release was too slow to cross 1/e within the record and the testbench stopped with an error instead of a figure. Fix: the pole comes from the share of the step left 0.23 us after the carrier stops, which any release gives. The error is 3.53% at tt (scratch signoff sim of 2026-12-25), and the longer burst, which would take it lower, does not fit in the cost budget (next entry).
+- **Release pole read from its 1/e point.** The first model testbench took the detector's release pole from the time at which det_out recovered to 1/e of the -60 dBm step. The pole moved with the length of the burst before it (1065 kHz after a 0.6 us burst, 1018 kHz after 1.2 us), because det_out settles with two time constants, roughly 0.1 and 0.3 us, and with the shorter burst the model read 4.5% low at -45 dBm against 0.4% with the longer one. Under the planted replica fault the release was too slow to cross 1/e within the record and the testbench stopped with an error instead of a figure. Fix: the pole comes from the share of the step left 0.23 us after the carrier stops, which any release gives. The error was 3.53% at tt with this testbench in the CI run on 3e2b888, and the longer burst does not fit in the cost budget (next entry).
+- **A -60 dBm step near the simulator's tolerance.** The first model testbench split the receiver level in two, joined by a zero-volt source at det_out, so that its AC run could drive the amplifier there. Running the receiver level as it stands, with a current driven into det_out for the AC run, moved the -60 dBm step from 1.042 to 1.067 mV and the model's error at -45 dBm from 3.53% to 1.51%, though the circuit is the same (CI runs on 3e2b888 and 3aea927). The step is about 1 mV on a node at 1.1 V, where reltol=1e-4 allows 0.1 mV, so the extra branch moved the time steps enough to show. The same deck read 1.066 mV at reltol=3e-5 and 1.078 mV at 1e-5 (scratch runs of the -60 dBm deck at tt), so the present reading lies within about 1% of a converged one. Fix: the testbench runs the receiver level unsplit; a tighter reltol for the burst would cost 20,000 to 55,000 more iterations, which the budget does not hold.
 - **Sign-off cost of the model.** The model testbench's two carrier records cost about 57,000 and 51,000 Newton iterations (a burst of 0.8 us at -45 dBm, and 0.6 us at -60 dBm with its release), the same again under the planted replica fault, because a 915 MHz carrier costs about 65,000 iterations per microsecond at the 50 ps step limit whatever the limit above it (a 100 ps limit saved 2%, scratch runs at tt). With 7,266,375 iterations already spent, the whole would have passed 7.5 million. Fix: the supply testbench averages over 5 to 15 us of a 15 us record instead of 15 to 25 us of 25 us, and the start-up record ends at 1.3 ms instead of 2 ms, since the latest corner settles at 811 us and a later one fails the row either way. Power at tt read 2.216 uW against 2.22 uW before, and start-up 510.9 us against 511 us (scratch signoff sims at tt, against the CI run on be6e81c).
 
 ## Hardened logic
@@ -58,6 +59,8 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **Staircase threshold biased low by its own history.** Each balanced pulse of the staircase left charge on gn, because the pseudo-resistor conducts far more while amp_out is below its quiescent level than above it, and the charge of the earlier steps lowered the step that flipped the comparator. Single trials from the operating point flipped 0.10 to 0.50 mV above the staircase's threshold in the samples tried (doc/records/threshold_search.md). A first successive-approximation search with seven balanced trials in one record still read up to 0.35 mV low. Fix: every trial of the search is a transient of its own from the operating point at the code under test.
 - **Icarus in d_cosim runs once a session.** A second transient in one ngspice session left every output of the logic at 0, since the Icarus simulation behind d_cosim is not started again. Fix: the search runs have no logic, and the logic's input bridges stand alone on the clock and the comparator output, so that the records keep the breakpoints that the entry above calls for.
 - **Trim settling read too soon.** A calibrating run cut short to 1.5 us after the search read trim_settling of 0.16 to 0.26 mV against its bound of 0.15 mV, because the mean window started 0.4 us after the margin of 11 codes was added. Fix: the calibrating run keeps its 12 us after the search.
+- **Repeated runs of one name undercounted the cost.** The model testbench reran its scale search under one run name, so each pass overwrote the last one's log and the cost report counted only the last. Fix: each pass has a run of its own name (model_scale_0 and on). It was found by reading the testbench before its first CI run.
+- **Plots drawn from garbled vectors.** ngspice's compose command read a list of negative values as one long difference, so the first S11 and missed-wake plots had an x axis near -1,100. Fix: tcl/datasheet_plots.tcl brackets each value. ngspice in batch mode also fails a deck with no circuit, so the plots run it interactively with a quit at the end.
 - **A .meas line beside a control block runs the analysis twice.** In batch mode ngspice ran the transient again after the control block when the deck also held a .meas line, so the cost doubled and each figure was printed twice. Fix: a deck with a control block measures with meas commands only (supply testbench).
 - **The analysis time of .option acct is wall time.** Two runs of the supply deck on one core each reported 34.8 s of analysis time for 18.3 s of CPU. Fix: the cost report takes the CPU time from /proc, that of the ngspice process itself in a deck with a control block and that of the finished child in a command testbench.
 - **Mismatch samples drawn anew after the leaves were redrawn.** ngspice draws each device's mismatch in netlist order, and the instance arrays of the drawn schematics put devices in another order (the amplifier's generator had interleaved the units of two stacks), so sample n is a new draw of the same distribution. No fix is needed; a change of a testbench is compared with the old one on the netlists of the generated schematics.
