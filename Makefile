@@ -23,7 +23,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc tcl/rfmos.tcl tcl/rf_devic
 # Magic exits 0 after an error in a script, so the GDS is removed first and must be written again.
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
