@@ -38,9 +38,14 @@ proc receiver_deck {dbm envelope first_edge code saved stop measures} {
 }
 
 # CALIBRATION
+# The search with the logic in the loop gives the code of both phases and the
+# rows of the calibration itself.
 set calibration_run [bench::start calibration [list {*}[bench::models] {*}[bench::deck_body benches/calibration.sp]]]
-set code [expr {int(round([dict get [measure::read_values [bench::finish $calibration_run] code] code]))}]
+set calibration [measure::read_values [bench::finish $calibration_run] {cycles code saturated}]
+set code [expr {int(round([dict get $calibration code]))}]
 puts "code = $code"
+puts [format "calibration_cycles = %d" [expr {int(round([dict get $calibration cycles]))}]]
+puts [format "saturated = %d" [expr {int(round([dict get $calibration saturated]))}]]
 
 # ENVELOPE
 set envelope [bench::envelope $pattern $lead $bit_time $edge]
