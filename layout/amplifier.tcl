@@ -2,11 +2,24 @@ load amplifier -silent
 
 source layout/primitives.tcl
 
+# PSEUDO-RESISTOR CONTROL NMOS
+# The NMOS halves of the feedback control stand in a row of their own right
+# above MQF, MQS and MQT, so that the picoampere nodes vctln, nfb and vctlp
+# stay a few microns long. Their gates and the PMOS drains meet in the channel
+# between the rows, and their diode drains drop into it on metal 3.
+channel control {vss ref vctln/jumper nfb/jumper vctlp}
+set units {{dummy_n5 nfet_01v8 0.42 2 1}}
+for {set i 5} {$i >= 1} {incr i -1} {
+    lappend units [list MQN_$i nfet_01v8 0.42 2 1 vctln ref vctln/jumper]
+}
+lappend units {MQM nfet_01v8 1 4 1 nfb vss nfb/jumper} {MQK nfet_01v8 1 4 1 nfb vss vctlp} \
+    {dummy_n6 nfet_01v8 0.42 2 1}
+row $units 0 control top {vctln nfb vdd ibias_feedback start startb tm1 por} vss
+
 # PSEUDO-RESISTOR CONTROL AND TIMER PMOS
 # The feedback control devices stand at the left end of their rows, near
 # their trunks, and the timer at the right end, near its own. A step of start
 # or the ramp of por would otherwise be coupled into picoampere nodes.
-channel top {vdd ibias_feedback vctln nfb start startb tm1 por}
 row {
     {MQF pfet_01v8 1 4 1 ibias_feedback vdd ibias_feedback}
     {MQS pfet_01v8 1 4 1 ibias_feedback vdd vctln}
@@ -55,19 +68,19 @@ row {
     {MN2_b nfet_01v8 5 1 2 ref zn amp_out}
     {MNR2_b nfet_01v8 5 1 2 ref zr ref}
     {dummy_n2 nfet_01v8 2 1 1}
-} 1 ngate nmid {amp_out gap gap/b zn zr vss ref ref/b start vss/shield vctlp nfb vctln por} vss
+} 1 ngate nmid {amp_out gap gap/b zn zr vss ref ref/b start vss/shield vctln por} vss
 
-# FEEDBACK, CONTROL AND TIMER NMOS
-set units {{dummy_n3 nfet_01v8 0.42 2 1}}
-for {set i 5} {$i >= 1} {incr i -1} {
-    lappend units [list MQN_$i nfet_01v8 0.42 2 1 vctln ref vctln]
-}
-lappend units {MSF nfet_01v8 0.42 1 1 start gn amp_out} {MRF nfet_01v8 0.42 1.7 1 vctln amp_out gn}
-lappend units {MQM nfet_01v8 1 4 1 nfb vss nfb/jumper} {MQK nfet_01v8 1 4 1 nfb vss vctlp/jumper} \
-    {MSL nfet_01v8 0.42 8 1 ref/b vss sb} {MSB nfet_01v8 0.42 1 1 start sb ibias_feedback} \
-    {MIN nfet_01v8 0.42 10 1 por vss start} {MIM nfet_01v8 0.42 2 1 start vss startb} \
+# FEEDBACK AND TIMER NMOS
+row {
+    {dummy_n3 nfet_01v8 0.42 2 1}
+    {MSF nfet_01v8 0.42 1 1 start gn amp_out}
+    {MRF nfet_01v8 0.42 1.7 1 vctln amp_out gn}
+    {MSL nfet_01v8 0.42 8 1 ref/b vss sb}
+    {MSB nfet_01v8 0.42 1 1 start sb ibias_feedback}
+    {MIN nfet_01v8 0.42 10 1 por vss start}
+    {MIM nfet_01v8 0.42 2 1 start vss startb}
     {dummy_n4 nfet_01v8 0.42 2 1}
-row $units 1 nmid nbottom {amp_out start startb sb nfb/jumper vctlp/jumper vss ibias_feedback ref vctln gap gn} vss
+} 1 nmid nbottom {amp_out start startb sb vss ibias_feedback gap gn} vss
 
 # INPUT AND FEEDBACK CAPACITORS
 # Cf sits at the centre of the 7 by 3 block of units, inside a ring of
@@ -159,8 +172,9 @@ stack $lower_x $track(nbottom,amp_out)
 lappend span(nbottom,amp_out) $lower_x
 
 # JUMPERS
-# Some diode drains rise on metal 3 to the gate track of their net, so that
-# no feedback control track runs beside amp_out in nbottom or beside gp in pgate.
+# Some diode drains reach the gate track of their net on metal 3, so that no
+# feedback control track runs beside gp in pgate and the control diodes need
+# no trunk.
 proc jumper {net from to} {
     global track span
     set x [expr {[lindex $span($from,$net/jumper) 0] + 0.8}]
@@ -173,8 +187,8 @@ proc jumper {net from to} {
     lappend span($to,$net) $x
 }
 
-jumper nfb nbottom nmid
-jumper vctlp nbottom nmid
+jumper vctln control top
+jumper nfb control top
 jumper vctlp pgate gates
 
 # SHIELDS
@@ -201,7 +215,7 @@ foreach net {gn gp amp_in} {
     set x [expr {$x - $trunk_pitch}]
 }
 set x [expr {$x - 1.0}]
-foreach net {ibias_feedback vctlp vctln nfb} {
+foreach net {ibias_feedback vctlp vctln} {
     set trunk_x(left,$net) $x
     set x [expr {$x - 2 * $trunk_pitch}]
 }
