@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 CELLS := detector amplifier comparator trim_dac bias_mirrors
-DRAWN := detector amplifier
+DRAWN := detector amplifier bias_mirrors
 BUILD := build
 # The decode and threshold testbenches run two ngspice sessions each.
 JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
