@@ -2,8 +2,9 @@ SHELL := /bin/bash
 CELLS := detector amplifier comparator trim_dac bias_mirrors
 DRAWN := detector amplifier bias_mirrors
 BUILD := build
-# The decode and threshold testbenches run two ngspice sessions each.
-JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
+# One job a core. The decode and threshold testbenches run two ngspice sessions
+# at a time, but only for part of their runs.
+JOBS := $(shell nproc)
 comma := ,
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -90,9 +91,17 @@ check: test layout model
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # MAIN JOB
+# The testbench's log is shown as it grows, since its runs print the simulated
+# time that they have reached every 20 s, and signoff's verdict follows.
+DECODE_LOG := $(BUILD)/signoff/tidewake.sim.decode/spec/decode/tt/command.log
+
 decode: netlist layout logic
-	signoff sim signoff/tidewake.toml decode --corner tt
-	@cat $(BUILD)/signoff/tidewake.sim.decode/spec/decode/tt/command.log
+	@rm -rf $(BUILD)/signoff/tidewake.sim.decode
+	@signoff sim signoff/tidewake.toml decode --corner tt > $(BUILD)/decode.log 2>&1 & sim=$$!; \
+	tail -F -n +1 -s 2 --pid=$$sim $(DECODE_LOG) 2> /dev/null; \
+	wait $$sim; status=$$?; \
+	cat $(BUILD)/decode.log; \
+	exit $$status
 
 # RECORDED SWEEPS
 # Longer than CI allows; each output is kept in doc/records/ whatever the verdict,

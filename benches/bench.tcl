@@ -1,6 +1,11 @@
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ticks [exec getconf CLK_TCK]
+    variable output
+    variable reached
+    variable ended
+    variable followed {}
+    variable timer {}
 }
 
 proc bench::setting {name} {
@@ -125,6 +130,104 @@ proc bench::start {name lines} {
     return [list [open "|ngspice -b [list $deck] -o [list $log] 2>@1" r] $deck $log]
 }
 
+# FOLLOWED RUNS
+# ngspice prints the simulated time that it has reached only when it runs a deck
+# interactively, and only without norefvalue. A followed run is started that way,
+# its output is kept here and written to its log at the end, and the time reached
+# by every followed run is printed every 20 s. A deck with no control block gets
+# one that runs it and counts its iterations; one with its own reads the end of
+# its input after it and exits. stop is the end of the record in seconds.
+proc bench::follow {name lines stop} {
+    variable output
+    variable reached
+    variable ended
+    variable followed
+    variable timer
+    set folder [bench::setting SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    if {[lsearch -regexp $lines {(?i)^\s*\.control\s*$}] < 0} {
+        lappend lines .control run "rusage totiter" quit .endc
+    }
+    set channel [open $deck w]
+    puts $channel [join [list "* tidewake $name" ".option acct" {*}$lines .end] \n]
+    close $channel
+
+    bench::start_file $folder
+    cd $folder
+    set pipe [open "|ngspice [list $deck] < /dev/null 2>@1" r]
+    fconfigure $pipe -blocking 0
+    set output($pipe) ""
+    set reached($pipe) 0
+    set ended($pipe) 0
+    fileevent $pipe readable [list bench::take $pipe]
+    if {$timer eq {}} {
+        set timer [after 20000 bench::progress]
+    }
+    lappend followed [list $pipe $name $stop]
+    return [list $pipe $deck $log $stop]
+}
+
+# signoff's start-up file sets norefvalue, and unset does not clear it in ngspice
+# 45. The run folder's own start-up file, which ngspice reads in its place, is
+# signoff's without that line.
+proc bench::start_file {folder} {
+    set source [file join [bench::setting SPICE_USERINIT_DIR] .spiceinit]
+    set channel [open $source]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*set\s+norefvalue\s*$}]
+    if {[llength $kept] != [llength $lines] - 1} {
+        return -code error "$source does not set norefvalue once"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $kept \n]
+    close $channel
+}
+
+proc bench::take {pipe} {
+    variable output
+    variable reached
+    variable ended
+    set text [read $pipe]
+    append output($pipe) $text
+    set times [regexp -all -inline {Reference value :\s*(\S+)} $text]
+    if {$times ne {} && [string is double -strict [lindex $times end]]} {
+        set reached($pipe) [lindex $times end]
+    }
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set ended($pipe) 1
+    }
+}
+
+proc bench::progress {} {
+    variable reached
+    variable followed
+    variable timer
+    if {$followed eq {}} {
+        set timer {}
+        return
+    }
+    set parts {}
+    foreach item $followed {
+        lassign $item pipe name stop
+        lappend parts [format "%s %.2f of %.2f us" $name [expr {$reached($pipe) * 1e6}] [expr {$stop * 1e6}]]
+    }
+    puts "progress: [join $parts {, }]"
+    flush stdout
+    set timer [after 20000 bench::progress]
+}
+
+proc bench::forget {pipe} {
+    variable output
+    variable reached
+    variable ended
+    variable followed
+    set followed [lsearch -all -inline -not -index 0 $followed $pipe]
+    unset output($pipe) reached($pipe) ended($pipe)
+}
+
 # CPU time of the children that this process has waited for, in seconds
 proc bench::children_cpu {} {
     variable ticks
@@ -137,8 +240,20 @@ proc bench::children_cpu {} {
 }
 
 proc bench::finish {run} {
-    lassign $run pipe deck log
-    read $pipe
+    variable output
+    variable ended
+    lassign $run pipe deck log stop
+    if {$stop eq ""} {
+        read $pipe
+    } else {
+        while {!$ended($pipe)} {
+            vwait bench::ended($pipe)
+        }
+        set channel [open $log w]
+        puts -nonewline $channel [regsub -all -line {^[ \t]*Reference value :.*\n} $output($pipe) {}]
+        close $channel
+        bench::forget $pipe
+    }
     set before [bench::children_cpu]
     if {[catch {close $pipe} message]} {
         return -code error "ngspice failed on $deck: $message"

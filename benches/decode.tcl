@@ -40,7 +40,7 @@ proc receiver_deck {dbm envelope first_edge code saved stop measures} {
 # CALIBRATION
 # The search with the logic in the loop gives the code of both phases and the
 # rows of the calibration itself.
-set calibration_run [bench::start calibration [list {*}[bench::models] {*}[bench::deck_body benches/calibration.sp]]]
+set calibration_run [bench::follow calibration [list {*}[bench::models] {*}[bench::deck_body benches/calibration.sp]] 34e-6]
 set calibration [measure::read_values [bench::finish $calibration_run] {cycles code saturated}]
 set code [expr {int(round([dict get $calibration code]))}]
 puts "code = $code"
@@ -100,10 +100,11 @@ foreach {phase offset} {early 1.55e-6 late 2.45e-6} {
     }
     dict set decks $phase [receiver_deck $power_dbm $envelope $first_edge $code $saved $stop $measures]
     dict set judged $phase [list $names $expected]
+    dict set stops $phase $stop
 }
 
-set early_run [bench::start decode_early [dict get $decks early]]
-set late_run [bench::start decode_late [dict get $decks late]]
+set early_run [bench::follow decode_early [dict get $decks early] [dict get $stops early]]
+set late_run [bench::follow decode_late [dict get $decks late] [dict get $stops late]]
 
 # JUDGING
 set total 0
