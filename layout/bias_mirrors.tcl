@@ -2,89 +2,9 @@ load bias_mirrors -silent
 
 source layout/primitives.tcl
 
-# DEVICES WITH CHOSEN STRIPS
-# The unit of primitives.tcl drops every terminal to a track. Here a device
-# {name type w l nf gate strips} names each diffusion strip from left to
-# right, and a strip or gate marked - is left for a link, a diode strap or a
-# gate bar, so that series and diode nodes stay inside their rows. A gate
-# that is dropped is that of a single finger.
-proc device {spec xc yc gate_up gate_channel sd_channel rail} {
-    global ring_height bbox_margin diff_shift pad_offset shape
-    lassign $spec name type w l nf gate strips
-    set kind [string index $type 0]
-    set dummy [string match dummy* $name]
-    if {$dummy} {
-        set gate $rail
-        set strips [lrepeat [expr {$nf + 1}] $rail]
-    }
-
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 \
-        topc $gate_up botc [expr {!$gate_up}]
-    select cell $name
-    move to [expr {$xc - [ring_half $l $nf] - $bbox_margin}]um \
-        [expr {$yc - $w / 2.0 - $ring_height($kind) - $bbox_margin}]um
-    select clear
-
-    set dir [expr {$gate_up ? 1 : -1}]
-    set pitch [expr {$l + 0.29}]
-    set x0 [expr {$xc - $nf * $pitch / 2.0}]
-    set yd [expr {$yc - $dir * $diff_shift($kind)}]
-    set pad_y [expr {$yd + $dir * ($w / 2.0 + $pad_offset($kind))}]
-    set end_y [expr {$yd - $dir * $w / 2.0}]
-    set shape($name) [list $x0 $pitch $nf $yd $pad_y $end_y $dir $w]
-
-    if {$dummy} {
-        rect metal1 [expr {$x0 - 0.13}] [expr {min($pad_y, $yd) - 0.115}] \
-            [expr {$x0 + $nf * $pitch + 0.13}] [expr {max($pad_y, $yd) + 0.115}]
-    } elseif {$gate ne "-"} {
-        drop metal1 0.26 [expr {$x0 + $pitch / 2.0}] $pad_y $gate_channel $gate
-    }
-
-    set k 0
-    foreach net $strips {
-        if {$net ne "-"} {
-            drop metal1 0.26 [expr {$x0 + $k * $pitch}] $end_y $sd_channel $net
-        }
-        incr k
-    }
-
-    # Source strap to the ring on local interconnect ties the body
-    if {[lindex $strips 0] eq $rail} {
-        set h [expr {min($w / 2.0, 0.2)}]
-        rect locali [expr {$xc - [ring_half $l $nf] + 0.1}] [expr {$yd - $h}] $x0 [expr {$yd + $h}]
-    }
-}
-
-# A row of devices with shared guard rings, left edge at x0, and the channel
-# below it. Devices of one length and finger count keep one pitch, so two
-# such rows stand column over column.
-proc device_row {devices gate_up above below keys rail x0} {
-    global cursor ring_height bbox_margin
-    set half 0
-    foreach spec $devices {
-        lassign $spec name type w
-        set half [expr {max($half, $w / 2.0 + $ring_height([string index $type 0]) + $bbox_margin)}]
-    }
-    set yc [expr {$cursor - $half}]
-    set cursor [expr {$yc - $half}]
-    channel $below $keys
-    if {$gate_up} {
-        set gate_channel $above; set sd_channel $below
-    } else {
-        set gate_channel $below; set sd_channel $above
-    }
-
-    set x $x0
-    foreach spec $devices {
-        lassign $spec name type w l nf
-        set ring [ring_half $l $nf]
-        device $spec [expr {$x + $ring}] $yc $gate_up $gate_channel $sd_channel $rail
-        set x [expr {$x + 2 * $ring - 0.17}]
-    }
-    return [expr {$x + 0.17 + $bbox_margin}]
-}
-
+# WIRING INSIDE ROWS
+# Strips and gates marked - in a device's list are joined here, so that series
+# and diode nodes stay inside their rows.
 proc strip_x {name k} {
     global shape
     lassign $shape($name) x0 pitch
@@ -209,8 +129,8 @@ foreach spec $lower {
 # vss track below them, so that verticals sharing a column never overlap on
 # different nets. The chain tops lie under vss for the dummies above them.
 channel gates {iref}
-device_row $upper 1 gates middle {ibias_det ibias_main ibias_replica ibias_dac pa y1 y2 y3 vss y4 y5} vss 0
-set main_right [device_row $lower 0 middle bottom {} vss 0]
+row $upper 1 gates middle {ibias_det ibias_main ibias_replica ibias_dac pa y1 y2 y3 vss y4 y5} vss
+set main_right [row $lower 0 middle bottom {} vss]
 
 # The gate pads of the whole output row form nm. The diode units join it by
 # a strap and rise to the cascode diodes above them.
@@ -230,25 +150,25 @@ foreach units [list $f0 $e0 $e1 $f1] {
 # straight from MPC to the divider's gate pads.
 set right_x [expr {$main_right + 2.0}]
 set cursor [expr {$track(middle,pa) + $track_pitch + $margin + 2 * (1.0 + $ring_height(p) + $bbox_margin)}]
-device_row {
+row {
     {dummy_p1 pfet_01v8 2 2 1}
     {MPA pfet_01v8 2 2 1 - {vdd pa}}
     {MPC pfet_01v8 2 2 1 - {vdd nd}}
     {dummy_p2 pfet_01v8 2 2 1}
-} 1 {} pmid {vdd pa nd} vdd $right_x
+} 1 {} pmid {vdd pa nd} vdd {} $right_x
 gate_bar MPA MPC
 strap MPA 1
 
 # The ten diodes (MND, two halves of five fingers) flank the series stack
 # (MNE, ten fingers on shared strips), whose inner nodes fc1 to fc9 are bare
 # strips. Every gate pad of the row is nd.
-set block_right [device_row {
+set block_right [row {
     {dummy_d1 nfet_01v8 1 4 1}
     {MND_a nfet_01v8 1 4 5 - {vss - vss - vss -}}
     {MNE nfet_01v8 1 4 10 - {vss - - - - - - - - - ibias_feedback}}
     {MND_b nfet_01v8 1 4 5 - {- vss - vss - vss}}
     {dummy_d2 nfet_01v8 1 4 1}
-} 1 pmid dbottom {vss ibias_feedback} vss $right_x]
+} 1 pmid dbottom {vss ibias_feedback} vss {} $right_x]
 gate_bar MND_a MND_b
 foreach k {1 3 5} {
     strap MND_a $k

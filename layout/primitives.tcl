@@ -68,16 +68,32 @@ proc ring_half {l nf} {
     expr {$nf * ($l + 0.29) / 2.0 + 0.655}
 }
 
-# One unit {name type w l nf gate source drain}. A dummy has all its
+# A device {name type w l nf gate source drain}, or {name type w l nf gate
+# strips} with a net for each diffusion strip from left to right. A gate or
+# strip named - is left for the block's own wiring, and a dummy has all its
 # terminals on the rail. Gates face the gate channel, diffusions the other.
-proc unit {spec xc yc gate_up gate_channel sd_channel rail} {
-    global ring_height bbox_margin diff_shift pad_offset
+proc strips {spec rail} {
     lassign $spec name type w l nf gate source drain
+    if {[string match dummy* $name]} {
+        return [lrepeat [expr {$nf + 1}] $rail]
+    }
+    if {[llength $spec] == 7} {
+        return $source
+    }
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? $drain : $source}]
+    }
+    return $strips
+}
+
+# The device's strips and pads are kept in shape(NAME) for the block's wiring.
+proc unit {spec xc yc gate_up gate_channel sd_channel rail} {
+    global ring_height bbox_margin diff_shift pad_offset shape
+    lassign $spec name type w l nf gate
     set kind [string index $type 0]
     set dummy [string match dummy* $name]
-    if {$dummy} {
-        set gate $rail; set source $rail; set drain $rail
-    }
+    set strips [strips $spec $rail]
 
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 \
@@ -96,34 +112,39 @@ proc unit {spec xc yc gate_up gate_channel sd_channel rail} {
     set end_y [expr {$yd - $dir * $w / 2.0}]
     set gx [expr {$x0 + $pitch / 2.0}]
     set pad_half [expr {max($l / 2.0 - 0.02, 0.48)}]
+    set shape($name) [list $x0 $pitch $nf $yd $pad_y $end_y $dir $w]
 
     # Gate pads of the fingers joined on metal 1
-    if {$nf > 1} {
+    if {$nf > 1 && $gate ne "-"} {
         rect metal1 [expr {$gx - $pad_half}] [expr {$pad_y - 0.115}] \
             [expr {$x0 + ($nf - 0.5) * $pitch + $pad_half}] [expr {$pad_y + 0.115}]
     }
     if {$dummy} {
         rect metal1 [expr {$x0 - 0.13}] [expr {min($pad_y, $yd) - 0.115}] \
             [expr {$x0 + $nf * $pitch + 0.13}] [expr {max($pad_y, $yd) + 0.115}]
-    } else {
+    } elseif {$gate ne "-"} {
         drop metal1 0.26 $gx $pad_y $gate_channel $gate
     }
 
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [expr {$k % 2 ? $drain : $source}]
-        drop metal1 0.26 [expr {$x0 + $k * $pitch}] $end_y $sd_channel $net
+    set k 0
+    foreach net $strips {
+        if {$net ne "-"} {
+            drop metal1 0.26 [expr {$x0 + $k * $pitch}] $end_y $sd_channel $net
+        }
+        incr k
     }
 
     # Source strap to the ring on local interconnect ties the body
-    if {$source eq $rail} {
+    if {[lindex $strips 0] eq $rail} {
         set h [expr {min($w / 2.0, 0.2)}]
         rect locali [expr {$xc - [ring_half $l $nf] + 0.1}] [expr {$yd - $h}] $x0 [expr {$yd + $h}]
     }
 }
 
-# A row of units with shared guard rings, or on a fixed pitch {pitch offset}.
-# The channel below the row is laid out first, so both channels are known.
-proc row {units gate_up above below keys rail {fixed {}}} {
+# A row of units with shared guard rings from the left edge x0, or on a fixed
+# pitch {pitch offset}. The channel below the row is laid out first, so both
+# channels are known. Returns the row's right edge.
+proc row {units gate_up above below keys rail {fixed {}} {x0 0}} {
     global cursor ring_height bbox_margin row_right
     set half 0
     foreach spec $units {
@@ -139,7 +160,7 @@ proc row {units gate_up above below keys rail {fixed {}}} {
         set gate_channel $below; set sd_channel $above
     }
 
-    set x 0
+    set x $x0
     set i 0
     foreach spec $units {
         lassign $spec name type w l nf
@@ -161,6 +182,7 @@ proc row {units gate_up above below keys rail {fixed {}}} {
     if {$fixed ne {} && $kind eq "p"} {
         rect nwell 0 [expr {$yc - $half}] $right [expr {$yc + $half}]
     }
+    return $right
 }
 
 # MIM ARRAYS
