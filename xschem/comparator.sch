@@ -4,16 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {wire load
-estimate} -45 -270 0 0 0.2 0.2 {}
-T {wire load
-estimate} -85 -150 0 0 0.2 0.2 {}
-T {wire load
-estimate} 115 -150 0 0 0.2 0.2 {}
-T {wire load
-estimate} 655 -250 0 0 0.2 0.2 {}
-T {wire load
-estimate} 675 90 0 0 0.2 0.2 {}
 T {equal load on
 both latch sides} 830 -392 0 0 0.2 0.2 {}
 T {equal load on
@@ -22,18 +12,6 @@ T {NAND,
 minimum size} 1230 -392 0 0 0.2 0.2 {}
 T {NAND,
 minimum size} 1230 118 0 0 0.2 0.2 {}
-T {wire load
-estimate} 1015 -420 0 0 0.2 0.2 {}
-T {wire load
-estimate} 1015 90 0 0 0.2 0.2 {}
-T {wire load
-estimate} 1055 -310 0 0 0.2 0.2 {}
-T {wire load
-estimate} 1055 200 0 0 0.2 0.2 {}
-T {wire load
-estimate} 1655 -280 0 0 0.2 0.2 {}
-T {wire load
-estimate} 1815 -280 0 0 0.2 0.2 {}
 T {output buffer,
 minimum length} 1990 118 0 0 0.2 0.2 {}
 T {long L limits crowbar
@@ -42,16 +20,11 @@ T {minimum size,
 sharpens the edge} -230 598 0 0 0.2 0.2 {}
 T {drives the tail and
 reset gates} 70 598 0 0 0.2 0.2 {}
-T {wire load
-estimate} -385 570 0 0 0.2 0.2 {}
-T {wire load
-estimate} -85 570 0 0 0.2 0.2 {}
-T {wire load
-estimate} 175 570 0 0 0.2 0.2 {}
 T {small tail,
 speed is ample} 12 -410 0 0 0.2 0.2 {}
 T {PMOS pair for 0.35 V inputs} -260 -305 0 1 0.2 0.2 {}
-T {0.6 um2 keeps offset inside trim range} 300 -305 0 0 0.2 0.2 {}
+T {0.6 um2 keeps offset inside trim range,
+as two 0.5 um units in a common-centroid quad} 300 -305 0 0 0.2 0.2 {}
 T {latch PMOS,
 minimum size} -212 -72 0 1 0.2 0.2 {}
 T {latch PMOS,
@@ -119,17 +92,11 @@ N -200 160 200 160 {lab=vss}
 N 200 160 420 160 {lab=vss}
 N 420 110 420 160 {lab=vss}
 N 420 160 420 650 {lab=vss}
-N -60 -340 -60 -320 {lab=tail}
-N -200 -200 -100 -200 {lab=x_inp}
-N 200 -200 100 -200 {lab=x_inn}
 N 200 -30 580 -30 {lab=sa_p}
 N 580 -30 580 -500 {lab=sa_p}
 N 580 -500 760 -500 {lab=sa_p}
 N 160 10 660 10 {lab=sa_n}
 N 660 10 760 10 {lab=sa_n}
-N 580 -300 640 -300 {lab=sa_p}
-N 640 -300 640 -300 {lab=sa_p}
-N 660 10 660 40 {lab=sa_n}
 N 820 -580 860 -580 {lab=vdd}
 N 820 -420 860 -420 {lab=vss}
 N 780 -580 760 -580 {lab=sa_p}
@@ -172,20 +139,12 @@ N 1500 -70 1500 210 {lab=q}
 N 1500 210 1260 210 {lab=q}
 N 820 -500 1160 -500 {lab=set_n}
 N 820 10 1160 10 {lab=reset_n}
-N 1000 -500 1000 -470 {lab=set_n}
-N 1000 10 1000 40 {lab=reset_n}
-N 1220 -360 1040 -360 {lab=mid_q}
-N 1220 150 1040 150 {lab=mid_qb}
 N 1440 -500 1580 -500 {lab=q}
 N 1580 -500 1580 -40 {lab=q}
 N 1580 -40 1500 -40 {lab=q}
 N 1440 10 1740 10 {lab=qb}
 N 1740 10 1740 -550 {lab=qb}
 N 1740 -550 1500 -550 {lab=qb}
-N 1580 -330 1640 -330 {lab=q}
-N 1640 -330 1640 -330 {lab=q}
-N 1740 -330 1800 -330 {lab=qb}
-N 1800 -330 1800 -330 {lab=qb}
 N 1980 -70 2020 -70 {lab=vdd}
 N 1980 90 2020 90 {lab=vss}
 N 1940 -70 1920 -70 {lab=qb}
@@ -242,12 +201,6 @@ N -700 490 -600 490 {lab=clk}
 N -540 490 -300 490 {lab=clk1}
 N -240 490 0 490 {lab=clk2}
 N 60 490 240 490 {lab=clkb}
-N -400 490 -400 520 {lab=clk1}
-N -400 580 -400 650 {lab=vss}
-N -100 490 -100 520 {lab=clk2}
-N -100 580 -100 650 {lab=vss}
-N 160 490 160 520 {lab=clkb}
-N 160 580 160 650 {lab=vss}
 N -620 330 -540 330 {lab=vdd}
 N -540 330 -240 330 {lab=vdd}
 N -240 330 60 330 {lab=vdd}
@@ -273,10 +226,10 @@ C {devices/iopin.sym} -700 -660 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -700 650 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -440 0 0 {name=MT L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -280 0 0 {name=M1 L=0.6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -280 0 1 {name=M2 L=0.6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -280 0 0 {name=M1[1:0] L=0.6 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -280 0 1 {name=M2[1:0] L=0.6 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -100 0 1 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -293,11 +246,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -440 80 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 m
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 440 80 0 1 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/capa.sym} -60 -290 0 0 {name=Cw_tail m=1 value=1f}
-C {devices/capa.sym} -100 -170 0 0 {name=Cw_x_inp m=1 value=1f}
-C {devices/capa.sym} 100 -170 0 0 {name=Cw_x_inn m=1 value=1f}
-C {devices/capa.sym} 640 -270 0 0 {name=Cw_sa_p m=1 value=1f}
-C {devices/capa.sym} 660 70 0 0 {name=Cw_sa_n m=1 value=1f}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -580 0 0 {name=MIP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -420 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -322,12 +270,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 90 0 0 {name=MNA2 L=0.15 W=0.42 nf=1 mult=1 
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 210 0 1 {name=MNB2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/capa.sym} 1000 -440 0 0 {name=Cw_set_n m=1 value=1f}
-C {devices/capa.sym} 1000 70 0 0 {name=Cw_reset_n m=1 value=1f}
-C {devices/capa.sym} 1040 -330 0 0 {name=Cw_mid_q m=1 value=1f}
-C {devices/capa.sym} 1040 180 0 0 {name=Cw_mid_qb m=1 value=1f}
-C {devices/capa.sym} 1640 -300 0 0 {name=Cw_q m=1 value=1f}
-C {devices/capa.sym} 1800 -300 0 0 {name=Cw_qb m=1 value=1f}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -70 0 0 {name=MOP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 90 0 0 {name=MON L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -344,9 +286,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 40 410 0 0 {name=MCP3 L=0.15 W=0.84 nf=1 mult=1 m
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 40 570 0 0 {name=MCN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/capa.sym} -400 550 0 0 {name=Cw_clk1 m=1 value=1f}
-C {devices/capa.sym} -100 550 0 0 {name=Cw_clk2 m=1 value=1f}
-C {devices/capa.sym} 160 550 0 0 {name=Cw_clkb m=1 value=2f}
 C {devices/lab_pin.sym} 40 -440 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -160 -280 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 160 -280 0 0 {name=l3 sig_type=std_logic lab=vdd}
@@ -368,13 +307,6 @@ C {devices/lab_pin.sym} 360 -140 3 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} -100 -340 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_wire.sym} 80 10 0 0 {name=l20 sig_type=std_logic lab=sa_n}
 C {devices/lab_wire.sym} 80 -30 0 0 {name=l21 sig_type=std_logic lab=sa_p}
-C {devices/lab_pin.sym} -60 -260 3 0 {name=l22 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -100 -140 3 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 100 -140 3 0 {name=l24 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} -150 -200 0 0 {name=l25 sig_type=std_logic lab=x_inp}
-C {devices/lab_wire.sym} 150 -200 0 0 {name=l26 sig_type=std_logic lab=x_inn}
-C {devices/lab_pin.sym} 640 -240 3 0 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 100 3 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -580 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 -420 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -70 0 1 {name=l31 sig_type=std_logic lab=vdd}
@@ -389,16 +321,10 @@ C {devices/lab_pin.sym} 1400 -70 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1260 90 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 210 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1330 10 0 0 {name=l42 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1000 -410 3 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 100 3 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 920 -500 0 0 {name=l45 sig_type=std_logic lab=set_n}
 C {devices/lab_wire.sym} 920 10 0 0 {name=l46 sig_type=std_logic lab=reset_n}
-C {devices/lab_pin.sym} 1040 -300 3 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 1140 -360 0 0 {name=l48 sig_type=std_logic lab=mid_q}
-C {devices/lab_pin.sym} 1040 210 3 0 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 1140 150 0 0 {name=l50 sig_type=std_logic lab=mid_qb}
-C {devices/lab_pin.sym} 1640 -270 3 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 -270 3 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1220 -360 3 0 {name=l48 sig_type=std_logic lab=mid_q}
+C {devices/lab_wire.sym} 1220 150 3 0 {name=l50 sig_type=std_logic lab=mid_qb}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 90 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -240 0 0 {name=l55 sig_type=std_logic lab=vss}
@@ -415,3 +341,5 @@ C {devices/lab_wire.sym} -460 490 0 0 {name=l65 sig_type=std_logic lab=clk1}
 C {devices/lab_wire.sym} -160 490 0 0 {name=l66 sig_type=std_logic lab=clk2}
 C {devices/lab_wire.sym} 210 490 0 0 {name=l67 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -620 330 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} -280 -220 0 0 {name=l25 sig_type=std_logic lab=x_inp}
+C {devices/lab_wire.sym} 280 -220 0 0 {name=l26 sig_type=std_logic lab=x_inn}
