@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 CELLS := detector amplifier comparator trim_dac bias_mirrors
-DRAWN := detector amplifier comparator bias_mirrors
+DRAWN := detector amplifier comparator trim_dac bias_mirrors
 BUILD := build
 # One job a core. The decode and threshold testbenches run two ngspice sessions
 # at a time, but only for part of their runs.

@@ -54,11 +54,10 @@ T {NMOS switch, 1.3 V
 overdrive at 0.45 V} 4200 -265 0 0 0.2 0.2 {}
 T {minimum size, static logic} 3860 140 0 0 0.2 0.2 {}
 T {OUTPUT} 4560 -300 0 0 0.4 0.4 {}
-T {about 3 Mohm,
-6 mV per unit} 4620 -110 0 0 0.2 0.2 {}
+T {2.99 Mohm for 6 mV a unit,
+12 equal segments as drawn} 4660 20 0 0 0.2 0.2 {}
 T {balances kickback, flip code
 10 at every corner, extracted} 4760 -70 0 0 0.2 0.2 {}
-T {Cw_ capacitors are wire load estimates.} 160 440 0 0 0.2 0.2 {}
 N 220 -510 220 -480 {lab=vdd}
 N 500 -510 500 -480 {lab=vdd}
 N 180 -480 180 -420 {lab=ibias}
@@ -109,13 +108,11 @@ N 1300 -20 1300 30 {lab=tb4}
 N 1300 30 1300 80 {lab=tb4}
 N 1140 -100 1140 30 {lab=tb4}
 N 1140 -310 1140 -100 {lab=tb4}
-N 1140 -100 1200 -100 {lab=tb4}
 N 1340 10 1340 30 {lab=t4}
 N 1340 30 1340 50 {lab=t4}
 N 1340 30 1440 30 {lab=t4}
 N 1440 -100 1440 30 {lab=t4}
 N 1440 -310 1440 -100 {lab=t4}
-N 1440 -100 1520 -100 {lab=t4}
 N 1980 -510 1980 -480 {lab=vdd}
 N 1940 -480 1940 -420 {lab=ibias}
 N 1980 -450 1980 -370 {lab=src3}
@@ -143,13 +140,11 @@ N 2020 -20 2020 30 {lab=tb3}
 N 2020 30 2020 80 {lab=tb3}
 N 1860 -100 1860 30 {lab=tb3}
 N 1860 -310 1860 -100 {lab=tb3}
-N 1860 -100 1920 -100 {lab=tb3}
 N 2060 10 2060 30 {lab=t3}
 N 2060 30 2060 50 {lab=t3}
 N 2060 30 2160 30 {lab=t3}
 N 2160 -100 2160 30 {lab=t3}
 N 2160 -310 2160 -100 {lab=t3}
-N 2160 -100 2240 -100 {lab=t3}
 N 2700 -510 2700 -480 {lab=vdd}
 N 2660 -480 2660 -420 {lab=ibias}
 N 2700 -450 2700 -370 {lab=src2}
@@ -177,13 +172,11 @@ N 2740 -20 2740 30 {lab=tb2}
 N 2740 30 2740 80 {lab=tb2}
 N 2580 -100 2580 30 {lab=tb2}
 N 2580 -310 2580 -100 {lab=tb2}
-N 2580 -100 2640 -100 {lab=tb2}
 N 2780 10 2780 30 {lab=t2}
 N 2780 30 2780 50 {lab=t2}
 N 2780 30 2880 30 {lab=t2}
 N 2880 -100 2880 30 {lab=t2}
 N 2880 -310 2880 -100 {lab=t2}
-N 2880 -100 2960 -100 {lab=t2}
 N 3420 -510 3420 -480 {lab=vdd}
 N 3380 -480 3380 -420 {lab=ibias}
 N 3420 -450 3420 -370 {lab=src1}
@@ -211,13 +204,11 @@ N 3460 -20 3460 30 {lab=tb1}
 N 3460 30 3460 80 {lab=tb1}
 N 3300 -100 3300 30 {lab=tb1}
 N 3300 -310 3300 -100 {lab=tb1}
-N 3300 -100 3360 -100 {lab=tb1}
 N 3500 10 3500 30 {lab=t1}
 N 3500 30 3500 50 {lab=t1}
 N 3500 30 3600 30 {lab=t1}
 N 3600 -100 3600 30 {lab=t1}
 N 3600 -310 3600 -100 {lab=t1}
-N 3600 -100 3680 -100 {lab=t1}
 N 4140 -510 4140 -480 {lab=vdd}
 N 4100 -480 4100 -420 {lab=ibias}
 N 4140 -450 4140 -370 {lab=src0}
@@ -245,13 +236,11 @@ N 4180 -20 4180 30 {lab=tb0}
 N 4180 30 4180 80 {lab=tb0}
 N 4020 -100 4020 30 {lab=tb0}
 N 4020 -310 4020 -100 {lab=tb0}
-N 4020 -100 4080 -100 {lab=tb0}
 N 4220 10 4220 30 {lab=t0}
 N 4220 30 4220 50 {lab=t0}
 N 4220 30 4320 30 {lab=t0}
 N 4320 -100 4320 30 {lab=t0}
 N 4320 -310 4320 -100 {lab=t0}
-N 4320 -100 4400 -100 {lab=t0}
 N 0 -560 220 -560 {lab=vdd}
 N 220 -560 500 -560 {lab=vdd}
 N 500 -560 1260 -560 {lab=vdd}
@@ -280,6 +269,8 @@ N 3640 -140 4360 -140 {lab=ref_in}
 N 4360 -140 4600 -140 {lab=ref_in}
 N 4600 -140 4780 -140 {lab=ref_in}
 N 4780 -140 4960 -140 {lab=ref_in}
+N 4620 -20 4620 10 {lab=rt[1..11],ref bus=true}
+N 4620 70 4620 100 {lab=ref_in,rt[1..11] bus=true}
 C {devices/ipin.sym} 0 220 0 0 {name=p1 lab=trim4}
 C {devices/ipin.sym} 0 260 0 0 {name=p2 lab=trim3}
 C {devices/ipin.sym} 0 300 0 0 {name=p3 lab=trim2}
@@ -301,8 +292,6 @@ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l2 lab=vss}
 C {devices/lab_wire.sym} 600 -60 0 1 {name=l3 lab=nbias}
-C {devices/capa.sym} 650 -30 0 0 {name=Cw_nbias m=1 value=2f}
-C {devices/lab_pin.sym} 650 0 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -480 0 0 {name=MPU4_[0..15] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -310 2 0 {name=MSR4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -312,8 +301,6 @@ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1100 -310 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 1480 -310 0 1 {name=l6 lab=vss}
 C {devices/lab_wire.sym} 1280 -370 0 1 {name=l7 lab=src4}
-C {devices/capa.sym} 1340 -340 0 0 {name=Cw_src4 m=1 value=5f}
-C {devices/lab_pin.sym} 1340 -310 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -20 0 0 {name=MBP4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 80 0 0 {name=MBN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -327,11 +314,7 @@ C {devices/lab_pin.sym} 1340 -50 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 1020 110 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1340 110 0 1 {name=l12 lab=vss}
 C {devices/lab_wire.sym} 1180 30 0 1 {name=l13 lab=tb4}
-C {devices/capa.sym} 1200 -70 0 0 {name=Cw_tb4 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 -40 0 0 {name=l14 lab=vss}
 C {devices/lab_wire.sym} 1380 30 0 1 {name=l15 lab=t4}
-C {devices/capa.sym} 1520 -70 0 0 {name=Cw_t4 m=1 value=1f}
-C {devices/lab_pin.sym} 1520 -40 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -480 0 0 {name=MPU3_[0..7] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 -310 2 0 {name=MSR3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -341,8 +324,6 @@ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -310 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 2200 -310 0 1 {name=l18 lab=vss}
 C {devices/lab_wire.sym} 2000 -370 0 1 {name=l19 lab=src3}
-C {devices/capa.sym} 2060 -340 0 0 {name=Cw_src3 m=1 value=4f}
-C {devices/lab_pin.sym} 2060 -310 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -20 0 0 {name=MBP3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 80 0 0 {name=MBN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -356,11 +337,7 @@ C {devices/lab_pin.sym} 2060 -50 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1740 110 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2060 110 0 1 {name=l24 lab=vss}
 C {devices/lab_wire.sym} 1900 30 0 1 {name=l25 lab=tb3}
-C {devices/capa.sym} 1920 -70 0 0 {name=Cw_tb3 m=1 value=1f}
-C {devices/lab_pin.sym} 1920 -40 0 0 {name=l26 lab=vss}
 C {devices/lab_wire.sym} 2100 30 0 1 {name=l27 lab=t3}
-C {devices/capa.sym} 2240 -70 0 0 {name=Cw_t3 m=1 value=1f}
-C {devices/lab_pin.sym} 2240 -40 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -480 0 0 {name=MPU2_[0..3] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 -310 2 0 {name=MSR2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -370,8 +347,6 @@ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2540 -310 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 2920 -310 0 1 {name=l30 lab=vss}
 C {devices/lab_wire.sym} 2720 -370 0 1 {name=l31 lab=src2}
-C {devices/capa.sym} 2780 -340 0 0 {name=Cw_src2 m=1 value=3f}
-C {devices/lab_pin.sym} 2780 -310 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 -20 0 0 {name=MBP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 80 0 0 {name=MBN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -385,11 +360,7 @@ C {devices/lab_pin.sym} 2780 -50 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 2460 110 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 2780 110 0 1 {name=l36 lab=vss}
 C {devices/lab_wire.sym} 2620 30 0 1 {name=l37 lab=tb2}
-C {devices/capa.sym} 2640 -70 0 0 {name=Cw_tb2 m=1 value=1f}
-C {devices/lab_pin.sym} 2640 -40 0 0 {name=l38 lab=vss}
 C {devices/lab_wire.sym} 2820 30 0 1 {name=l39 lab=t2}
-C {devices/capa.sym} 2960 -70 0 0 {name=Cw_t2 m=1 value=1f}
-C {devices/lab_pin.sym} 2960 -40 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -480 0 0 {name=MPU1_[0..1] L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 3280 -310 2 0 {name=MSR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -399,8 +370,6 @@ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3260 -310 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 3640 -310 0 1 {name=l42 lab=vss}
 C {devices/lab_wire.sym} 3440 -370 0 1 {name=l43 lab=src1}
-C {devices/capa.sym} 3500 -340 0 0 {name=Cw_src1 m=1 value=2f}
-C {devices/lab_pin.sym} 3500 -310 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3160 -20 0 0 {name=MBP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 3160 80 0 0 {name=MBN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -414,11 +383,7 @@ C {devices/lab_pin.sym} 3500 -50 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 3180 110 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 3500 110 0 1 {name=l48 lab=vss}
 C {devices/lab_wire.sym} 3340 30 0 1 {name=l49 lab=tb1}
-C {devices/capa.sym} 3360 -70 0 0 {name=Cw_tb1 m=1 value=1f}
-C {devices/lab_pin.sym} 3360 -40 0 0 {name=l50 lab=vss}
 C {devices/lab_wire.sym} 3540 30 0 1 {name=l51 lab=t1}
-C {devices/capa.sym} 3680 -70 0 0 {name=Cw_t1 m=1 value=1f}
-C {devices/lab_pin.sym} 3680 -40 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4120 -480 0 0 {name=MPU0_0 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -310 2 0 {name=MSR0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -428,8 +393,6 @@ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3980 -310 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 4360 -310 0 1 {name=l54 lab=vss}
 C {devices/lab_wire.sym} 4160 -370 0 1 {name=l55 lab=src0}
-C {devices/capa.sym} 4220 -340 0 0 {name=Cw_src0 m=1 value=1f}
-C {devices/lab_pin.sym} 4220 -310 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3880 -20 0 0 {name=MBP0 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 3880 80 0 0 {name=MBN0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -443,12 +406,10 @@ C {devices/lab_pin.sym} 4220 -50 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 3900 110 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 4220 110 0 1 {name=l60 lab=vss}
 C {devices/lab_wire.sym} 4060 30 0 1 {name=l61 lab=tb0}
-C {devices/capa.sym} 4080 -70 0 0 {name=Cw_tb0 m=1 value=1f}
-C {devices/lab_pin.sym} 4080 -40 0 0 {name=l62 lab=vss}
 C {devices/lab_wire.sym} 4260 30 0 1 {name=l63 lab=t0}
-C {devices/capa.sym} 4400 -70 0 0 {name=Cw_t0 m=1 value=1f}
-C {devices/lab_pin.sym} 4400 -40 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 4600 -170 0 0 {name=RT W=0.35 L=406 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4580 -170 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 4620 40 0 0 {name=RT[1..12] W=0.35 L=33.86 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 40 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 4620 -20 0 1 {name=l67 lab=rt[1..11],ref}
+C {devices/lab_pin.sym} 4620 100 0 1 {name=l68 lab=ref_in,rt[1..11]}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 -110 0 0 {name=CK model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 -80 0 0 {name=l66 lab=vss}
