@@ -8,7 +8,7 @@ JOBS := $(shell nproc)
 comma := ,
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist receiver layout layout-plots datasheet-plots match logic rtl model flow test check decode mismatch-decode release-sweep crossings kickback rt-temperature rt-noise clean
+.PHONY: all netlist receiver layout layout-plots datasheet-plots match logic rtl model flow test check decode mismatch-decode release-sweep crossings kickback rt-temperature rt-hot-decode rt-noise clean
 
 all: netlist layout logic model
 
@@ -119,38 +119,55 @@ endef
 # The corner where the release sweep was worst
 MISMATCH_CORNER ?= ss_cold
 
-mismatch-decode: ABOUT = the output of signoff sim of the decode testbench at $(MISMATCH_CORNER) with the detector and amplifier extracted, with the row decode_mismatch of sweeps/tidewake-mismatch.toml
+mismatch-decode: ABOUT = the output of signoff sim of the decode testbench at $(MISMATCH_CORNER) with the five blocks extracted, with the row decode_mismatch of sweeps/tidewake-mismatch.toml
 mismatch-decode: netlist layout logic
 	$(call record,mismatch_decode,signoff sim -j $(JOBS) sweeps/tidewake-mismatch.toml decode --corner $(MISMATCH_CORNER))
 
 RELEASE_CORNERS ?= tt,ss_cold,ff_hot
-release-sweep: ABOUT = the output of signoff sim of the decode testbench at $(RELEASE_CORNERS) with the detector and amplifier extracted, with the row release_mismatch of sweeps/tidewake-release.toml
+release-sweep: ABOUT = the output of signoff sim of the decode testbench at $(RELEASE_CORNERS) with the five blocks extracted, with the row release_mismatch of sweeps/tidewake-release.toml
 release-sweep: netlist layout logic
 	$(call record,release_sweep_$(subst $(comma),_,$(RELEASE_CORNERS)),signoff sim -j $(JOBS) sweeps/tidewake-release.toml decode --corner $(RELEASE_CORNERS))
 
 # Each block's shortest testbenches at the crossings of sweeps/tidewake-crossings.toml,
 # and the decode testbench, which holds the release row, at the two hot ones.
-crossings: ABOUT = the output of signoff sim at the crossings of sweeps/tidewake-crossings.toml with the detector and amplifier extracted: s11 (detector), stability (amplifier), calibration (comparator, trim DAC and logic), supply and startup (bias mirrors and the whole receiver) at all three crossings, then decode at the two hot ones
+crossings: ABOUT = the output of signoff sim at the crossings of sweeps/tidewake-crossings.toml with the five blocks extracted: s11 (detector), stability (amplifier), calibration (comparator, trim DAC and logic), supply and startup (bias mirrors and the whole receiver) at all three crossings, then decode at the two hot ones
 crossings: netlist layout logic
 	$(call record,crossings,signoff sim -j $(JOBS) sweeps/tidewake-crossings.toml s11 stability calibration supply startup --corner ss_cold_passives_low$(comma)ff_hot_low_supply$(comma)ss_hot_passives_high --samples 0; blocks=$$?; signoff sim -j $(JOBS) sweeps/tidewake-crossings.toml decode --corner ff_hot_low_supply$(comma)ss_hot_passives_high --samples 0 && exit $$blocks)
 
-# The comparator's kick on amp_out and ref_in, for the balancing capacitor on ref_in
-kickback: ABOUT = the output of signoff sim of sweeps/kickback.sp and of the calibration testbench, whose flip code shows the balance, at every corner with the detector and amplifier extracted
+# The comparator's kick on amp_out and ref_in, and the flip code that shows their balance
+kickback: ABOUT = the output of signoff sim of sweeps/kickback.sp and of the calibration testbench, whose flip code shows the balance, at every corner with the five blocks extracted
 kickback: netlist layout logic
 	$(call record,kickback,signoff sim -j $(JOBS) sweeps/tidewake-kickback.toml kickback calibration --corner tt$(comma)ss_cold$(comma)ff_hot)
 
-# ngspice drops the temperature coefficient of res_xhigh_po, so the threshold at
-# ss_cold is run again with Rt lengthened to the body resistance that the kit's
-# model gives at 0 C: tc1 = -1.47e-3 - 5e-7 x 2300 ohm/sq at the high resistor
-# corner and tc2 = 2.7e-6 from 25 C give 1.0672 times, so L_eff = 405.94 um grows
-# to 433.22 um and the drawn L to 433.28 um.
-RT_COLD_LENGTH := 433.28
-rt-temperature: ABOUT = the output of signoff sim of the threshold testbench at ss_cold over its 20 mismatch samples, with Rt lengthened from L = 406 um to $(RT_COLD_LENGTH) um in a copy of the leaf netlists
+# ngspice drops the temperature coefficient of res_xhigh_po, so Rt's segments are
+# drawn longer or shorter in a copy of the trim DAC's layout, whose GDS stands in
+# for the drawn one. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 R_SH and
+# tc2 = 2.7e-6 from 25 C, and L_eff = L - 0.0592 um. At 0 C on the high resistor
+# corner (2300 ohm/sq) the body is 1.0672 times its 25 C value, so each segment's
+# L_eff of 33.8008 um grows to 36.0723 um; at 70 C on the low corner (1700
+# ohm/sq) it is 0.9011 times, 30.4567 um.
+RT_COLD_LENGTH := 36.13
+RT_HOT_LENGTH := 30.52
+
+define rt_layout
+	rm -rf $(BUILD)/$(1) && mkdir -p $(BUILD)/$(1)/layout
+	cp $(BUILD)/layout/*.gds $(BUILD)/$(1)/layout/
+	rm $(BUILD)/$(1)/layout/trim_dac.gds
+	sed -e 's/^set rt_length .*/set rt_length $(2)/' -e 's|build/layout/trim_dac.gds|$(BUILD)/$(1)/layout/trim_dac.gds|' layout/trim_dac.tcl > $(BUILD)/$(1)/trim_dac.tcl
+	grep -q '^set rt_length $(2)$$' $(BUILD)/$(1)/trim_dac.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(BUILD)/$(1)/trim_dac.tcl > $(BUILD)/$(1)/magic.log 2>&1 < /dev/null
+	@test -s $(BUILD)/$(1)/layout/trim_dac.gds || { cat $(BUILD)/$(1)/magic.log; exit 1; }
+endef
+
+rt-temperature: ABOUT = the output of signoff sim of the threshold testbench at ss_cold over its 20 mismatch samples with the five blocks extracted, with Rt's 12 segments drawn $(RT_COLD_LENGTH) um long in place of 33.86 um, its body at 0 C on the high resistor corner
 rt-temperature: netlist layout logic
-	rm -rf $(BUILD)/rt_cold && mkdir -p $(BUILD)/rt_cold && cp $(BUILD)/xschem/*.spice $(BUILD)/rt_cold/
-	sed -i 's/^\(XRT .* L=\)406 /\1$(RT_COLD_LENGTH) /' $(BUILD)/rt_cold/trim_dac.spice
-	grep -q '^XRT .* L=$(RT_COLD_LENGTH) ' $(BUILD)/rt_cold/trim_dac.spice
-	$(call record,rt_temperature,signoff sim -j $(JOBS) -D netlists=$(BUILD)/rt_cold signoff/tidewake.toml threshold --corner ss_cold)
+	$(call rt_layout,rt_cold,$(RT_COLD_LENGTH))
+	$(call record,rt_temperature,signoff sim -j $(JOBS) -D layouts=$(BUILD)/rt_cold/layout signoff/tidewake.toml threshold --corner ss_cold)
+
+rt-hot-decode: ABOUT = the output of signoff sim of the decode testbench at ff_hot with the five blocks extracted, with Rt's 12 segments drawn $(RT_HOT_LENGTH) um long in place of 33.86 um, its body at 70 C on the low resistor corner
+rt-hot-decode: netlist layout logic
+	$(call rt_layout,rt_hot,$(RT_HOT_LENGTH))
+	$(call record,rt_hot_decode,signoff sim -j $(JOBS) -D layouts=$(BUILD)/rt_hot/layout signoff/tidewake.toml decode --corner ff_hot)
 
 # res_xhigh_po is also checked for noise in .noise, for the chain model's noise estimate.
 rt-noise: ABOUT = the output of ngspice on sweeps/rt_noise.sp, a noise run of Rt alone at tt and 27 C

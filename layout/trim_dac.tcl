@@ -2,9 +2,6 @@ load trim_dac -silent
 
 source layout/primitives.tcl
 
-# The receiver sets the balancing capacitor again for a flip code of 10.
-set balance_side 3.5
-
 # Rt as equal straight segments in series
 set rt_segments 12
 set rt_length 33.86
@@ -206,11 +203,6 @@ foreach {net x} [list ref_in [expr {$rt_cx - ($rt_segments - 1) / 2.0 * $rt_pitc
     via via1 $x $y 0.26
     lappend span(steer_drains,$net) $x
 }
-
-# BALANCING CAPACITOR
-# Left of the steering pairs, just below their channel
-set y [expr {$track(steer_drains,src0) - 1.55 - $balance_side / 2.0 - 0.2}]
-mim XCK $balance_side [expr {$steer_x - 3.0 - $balance_side / 2.0}] $y steer_drains ref_in vss
 
 # TRACKS
 foreach name [array names track] {

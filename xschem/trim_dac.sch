@@ -56,8 +56,6 @@ T {minimum size, static logic} 3860 140 0 0 0.2 0.2 {}
 T {OUTPUT} 4560 -300 0 0 0.4 0.4 {}
 T {2.99 Mohm for 6 mV a unit,
 12 equal segments as drawn} 4660 20 0 0 0.2 0.2 {}
-T {balances kickback, flip code
-10 at every corner, extracted} 4760 -70 0 0 0.2 0.2 {}
 N 220 -510 220 -480 {lab=vdd}
 N 500 -510 500 -480 {lab=vdd}
 N 180 -480 180 -420 {lab=ibias}
@@ -267,8 +265,7 @@ N 2200 -140 2920 -140 {lab=ref_in}
 N 2920 -140 3640 -140 {lab=ref_in}
 N 3640 -140 4360 -140 {lab=ref_in}
 N 4360 -140 4600 -140 {lab=ref_in}
-N 4600 -140 4780 -140 {lab=ref_in}
-N 4780 -140 4960 -140 {lab=ref_in}
+N 4600 -140 4960 -140 {lab=ref_in}
 N 4620 -20 4620 10 {lab=rt[1..11],ref bus=true}
 N 4620 70 4620 100 {lab=ref_in,rt[1..11] bus=true}
 C {devices/ipin.sym} 0 220 0 0 {name=p1 lab=trim4}
@@ -411,5 +408,3 @@ C {sky130_fd_pr/res_xhigh_po.sym} 4620 40 0 0 {name=RT[1..12] W=0.35 L=33.86 mod
 C {devices/lab_pin.sym} 4600 40 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 4620 -20 0 1 {name=l67 lab=rt[1..11],ref}
 C {devices/lab_pin.sym} 4620 100 0 1 {name=l68 lab=ref_in,rt[1..11]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 -110 0 0 {name=CK model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4780 -80 0 0 {name=l66 lab=vss}
