@@ -9,8 +9,8 @@ vsupply vdd 0 {vdd}
 iref vdd iref 20n
 
 * CLOCK LOW, TRIM CODE COUNTING UP
-* The code steps from 0 to 31, one code every 2 us; ref_in settles within
-* about 0.2 us of each step.
+* The code steps from 0 to 31, one code every 2 us, and ref_in is read 1.9 us
+* into each code.
 vclock clock_source 0 0
 rclock clock_source clk 1k
 vtrim0 trim0_drive 0 pulse(0 {vdig} 2u 5n 5n 1.995u 4u)

@@ -195,12 +195,7 @@ foreach key {gates,iref middle,ibias_det middle,ibias_main middle,ibias_replica 
 foreach key {pmid,vdd dbottom,ibias_feedback} {
     lappend span($key) [expr {$block_right - 0.2}]
 }
-foreach name [array names track] {
-    if {$span($name) eq {}} continue
-    set y $track($name)
-    rect metal2 [expr {[tcl::mathfunc::min {*}$span($name)] - 0.2}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$span($name)] + 0.2}] [expr {$y + 0.15}]
-}
+tracks
 
 # PORTS
 foreach {net key} {iref gates,iref ibias_det middle,ibias_det ibias_main middle,ibias_main

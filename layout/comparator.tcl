@@ -255,13 +255,7 @@ foreach net {vdd vss} {
 }
 
 # TRACKS
-foreach name [array names track] {
-    set xs $span($name)
-    if {$xs eq {}} continue
-    set y $track($name)
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
-}
+tracks
 
 # PORTS
 pin inp metal3 -2.2 -0.4 -1.8 0

@@ -185,6 +185,37 @@ proc row {units gate_up above below keys rail {fixed {}} {x0 0}} {
     return $right
 }
 
+# TRACKS AND TRUNKS
+# Each track runs on metal 2 over its span, and where trunk_x(side,net) is set it
+# reaches that metal 3 trunk of its net too. A net/jumper track takes no trunk.
+proc tracks {} {
+    global track span trunk_x trunk_y
+    foreach name [array names track] {
+        lassign [split [lindex [split $name ,] 1] /] net suffix
+        set y $track($name)
+        set xs $span($name)
+        foreach side [expr {$suffix eq "jumper" ? {} : {left right}}] {
+            if {[info exists trunk_x($side,$net)]} {
+                lappend xs $trunk_x($side,$net)
+                via via2 $trunk_x($side,$net) $y 0.4
+                lappend trunk_y($side,$net) $y
+            }
+        }
+        if {$xs eq {}} continue
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    }
+}
+
+proc trunks {} {
+    global trunk_x trunk_y
+    foreach name [array names trunk_x] {
+        set x $trunk_x($name)
+        rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$trunk_y($name)] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$trunk_y($name)] + 0.2}]
+    }
+}
+
 # MIM ARRAYS
 # Each unit takes both plates up to the channel above on metal 4, where
 # stacked vias reach the metal 2 tracks.

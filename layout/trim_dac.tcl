@@ -205,26 +205,8 @@ foreach {net x} [list ref_in [expr {$rt_cx - ($rt_segments - 1) / 2.0 * $rt_pitc
 }
 
 # TRACKS
-foreach name [array names track] {
-    lassign [split [lindex [split $name ,] 1] /] net suffix
-    set y $track($name)
-    set xs $span($name)
-    if {$xs eq {}} continue
-    foreach side {left right} {
-        if {[info exists trunk_x($side,$net)]} {
-            lappend xs $trunk_x($side,$net)
-            via via2 $trunk_x($side,$net) $y 0.4
-            lappend trunk_y($side,$net) $y
-        }
-    }
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
-}
-foreach name [array names trunk_x] {
-    set x $trunk_x($name)
-    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$trunk_y($name)] - 0.2}] \
-        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$trunk_y($name)] + 0.2}]
-}
+tracks
+trunks
 
 # PORTS
 foreach name [array names trunk_x] {
