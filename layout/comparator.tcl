@@ -116,17 +116,17 @@ set extent 0
 # a tail strip on its other side.
 channel inputs {inp inn}
 place {
-    {dummy_p1 pfet_01v8 0.5 0.6 1}
-    {xa1 pfet_01v8 0.5 0.6 1 inp tail x_inp}
-    {xb1 pfet_01v8 0.5 0.6 1 inn x_inn tail}
-    {xb2 pfet_01v8 0.5 0.6 1 inn tail x_inn}
-    {xa2 pfet_01v8 0.5 0.6 1 inp x_inp tail}
-    {dummy_p2 pfet_01v8 0.5 0.6 1}
+    {dummy_p1 pfet_01v8 0.5 0.36 1}
+    {xa1 pfet_01v8 0.5 0.36 1 inp tail x_inp}
+    {xb1 pfet_01v8 0.5 0.36 1 inn x_inn tail}
+    {xb2 pfet_01v8 0.5 0.36 1 inn tail x_inn}
+    {xa2 pfet_01v8 0.5 0.36 1 inp x_inp tail}
+    {dummy_p2 pfet_01v8 0.5 0.36 1}
 } 1 inputs nodes {vdd x_inp x_inn vdd/b tail vdd/c x_inp/latch sa_n} vdd {x_inp/latch x_inn/latch sa_n sa_p}
 balance inputs inp inn
 balance nodes x_inp x_inn
 
-# The generator's strip metal of a 0.5 um wide device reaches 5 nm past the
+# The generator's strip metal of a unit narrower than 1 um reaches past the
 # dummy's shorting strap, which leaves a notch, so the strap is widened.
 foreach name {dummy_p1 dummy_p2} {
     set xc $position($name)

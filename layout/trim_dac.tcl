@@ -61,6 +61,13 @@ set channels {
     {vss gap ref_in}
 }
 
+# BIAS DECOUPLING
+# Two MIM units from ibias to vdd above the array. A change of code swings the
+# steering nodes, which couple onto the units' common gate, and at 2 nA that
+# gate takes tens of microseconds to recover, so every unit's current would
+# lag a large change of code by a fraction of a step.
+mim_row 20 {{CD_1 ibias vdd} {CD_2 ibias vdd}} decoupling {ibias vdd}
+
 channel c0 {ibias}
 set index 0
 foreach entry $rows keys $channels {

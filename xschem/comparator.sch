@@ -22,9 +22,11 @@ T {drives the tail and
 reset gates} 70 598 0 0 0.2 0.2 {}
 T {small tail,
 speed is ample} 12 -410 0 0 0.2 0.2 {}
-T {PMOS pair for 0.35 V inputs} -260 -305 0 1 0.2 0.2 {}
-T {0.6 um2 keeps offset inside trim range,
-as two 0.5 um units in a common-centroid quad} 300 -305 0 0 0.2 0.2 {}
+T {short PMOS pair, resolves inputs
+near 0.8 V at ss_cold in half a period} -260 -305 0 1 0.2 0.2 {}
+T {0.36 um2 keeps offset inside trim range and the
+kick on amp_out small, as two 0.5 um by 0.36 um
+units in a common-centroid quad} 300 -305 0 0 0.2 0.2 {}
 T {latch PMOS,
 minimum size} -212 -72 0 1 0.2 0.2 {}
 T {latch PMOS,
@@ -226,9 +228,9 @@ C {devices/iopin.sym} -700 -660 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -700 650 0 1 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -440 0 0 {name=MT L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -280 0 0 {name=M1[1:0] L=0.6 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -220 -280 0 0 {name=M1[1:0] L=0.36 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -280 0 1 {name=M2[1:0] L=0.6 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 220 -280 0 1 {name=M2[1:0] L=0.36 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -100 0 1 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
