@@ -65,8 +65,9 @@ set channels {
 # Two MIM units from ibias to vdd above the array. A change of code swings the
 # steering nodes, which couple onto the units' common gate, and at 2 nA that
 # gate takes tens of microseconds to recover, so every unit's current would
-# lag a large change of code by a fraction of a step.
-mim_row 20 {{CD_1 ibias vdd} {CD_2 ibias vdd}} decoupling {ibias vdd}
+# lag a large change of code by a fraction of a step. The 2 nA diode alone
+# charges them at power-up, so larger units delay the receiver's start-up.
+mim_row 10 {{CD_1 ibias vdd} {CD_2 ibias vdd}} decoupling {ibias vdd}
 
 channel c0 {ibias}
 set index 0

@@ -9,8 +9,8 @@ T {diode of the
 2 nA unit} 230 -540 0 0 0.2 0.2 {}
 T {unit copy feeds
 the sink diode} 510 -540 0 0 0.2 0.2 {}
-T {1.6 pF holds the unit gates
-while steering nodes swing} 20 -640 0 0 0.2 0.2 {}
+T {0.4 pF holds the unit gates while steering
+nodes swing, small enough for start-up} 20 -640 0 0 0.2 0.2 {}
 T {FIXED SINK} 440 -200 0 0 0.4 0.4 {}
 T {sink diode, same
 area as a unit} 380 10 0 0 0.2 0.2 {}
@@ -411,5 +411,5 @@ C {sky130_fd_pr/res_xhigh_po.sym} 4620 40 0 0 {name=RT[1..12] W=0.35 L=33.86 mod
 C {devices/lab_pin.sym} 4600 40 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 4620 -20 0 1 {name=l67 lab=rt[1..11],ref}
 C {devices/lab_pin.sym} 4620 100 0 1 {name=l68 lab=ref_in,rt[1..11]}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -450 2 0 {name=CD[1:0] model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -450 2 0 {name=CD[1:0] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -480 1 0 {name=l67 lab=vdd}
