@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it. The third holds the second round on the plan's later parts (the drawn core, the chain model, the hardened logic and the faults), the fourth the repairs that a review of the first receiver asked for, and the last the cases that the drawn core raised, each with the run that shows it.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. Each finding below was worked by hand against the plan's own numbers. The second table holds the cases of a later reading of the plan, each checked here by the shortest simulation that shows it. The third holds the second round on the plan's later parts (the drawn core, the chain model, the hardened logic and the faults), the fourth the repairs that a review of the first receiver asked for, the next the cases that the drawn core raised, each with the run that shows it, and the last two the third round on the plan's last parts and the repairs that came with it.
 
 First review
 ------------
@@ -165,3 +165,58 @@ The detector and amplifier were drawn, extracted and put back into every row. Ea
    * - The match must hold on the drawn detector without being computed again.
      - benches/rf_match.inc stays as computed from the schematic estimate, and make match remakes it from that estimate only.
      - s11 on the extracted detector: -21.2 dB at worst (CI); the layout fault (rf_gate under the decoupling capacitor) fails it at every corner (CI).
+
+Third round
+-----------
+
+A reviewer read the plan's last parts (the comparator, trim DAC and bias mirrors drawn, and the wake correlator) against the measured figures of the receiver with the detector and amplifier drawn. Each case was worked by hand. The wake correlator is not built yet, so its three cases have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14. Under a tolerance of errors, silence, a carrier that never stops or a stray 1 can match an address. 10000100 lies within 2 places of silence, 11110000 within 2 of 10110010, and a dense 32-bit address droops to 0.35 of its step through the high-pass.
+     - serious
+     - An address is accepted for a tolerance only if it differs in more than that many places from every single-burst window, all 0s and all 1s included, holds no run of more than four 0s, and keeps every 1 at 0.7 of its step through a first-order high-pass at 3.71 kHz.
+     - not built yet (the correlator and its address rule, with their own tests)
+   * - R15. Bit timing that realigns on the carrier-off edge drops a 0 in about 15% of phases at a 2% fast bit clock, because the release stretches each 1 by about 0.9 us.
+     - serious
+     - Realign only on a rising change, and decide 1 only when both middle samples of a bit are 1.
+     - not built yet (the logic bench with stretched 1s and 2% bit clocks, and the model's Monte Carlo)
+   * - R16. A listening correlator costs about 0.9 uW, against a budget of 0.5 uW.
+     - serious
+     - The logic's budget is 1 uW at tt from the activity of a listening record, with the calibration clock gated after done and the bit register clocked once a bit.
+     - not built yet (the flow's power report)
+   * - R17. The sign-off count had 52,338 iterations left, while three block-alone rows need about 57,000 and the extraction adds about 1% to 172 receiver runs.
+     - serious
+     - The calibration row reads the calibration run with which the decode testbench starts at each corner, so the separate calibration testbench (154,133 iterations) is gone, and each block-alone row is held to 10,000 iterations a corner.
+     - the cost report of .ci/run: 7,258,289 iterations in all and 705,016 in the largest run, 241,711 under the budget (CI run on b392852)
+   * - R18. A comparator row at +/-1 mV on the receiver's unequal inputs sees the kick imbalance, which changes 7.5 times over the corners, and DC rows of the mirrors or the DAC cannot fail on a capacitance-only extraction of nominal devices.
+     - serious (comparator), moderate (DAC, mirrors)
+     - Each block-alone row is dynamic and catches what layout does: the comparator's decisions at +/-2.5 mV through equal source impedances, the DAC's settling 1 us after each carry, and the mirrors' start-up to within 5% of every output. The kick balance on the receiver's unequal inputs stays judged by calibration_range and make kickback.
+     - decision_errors, dac_settle and mirror_settle in the blocks' own configurations: no decision error at any corner, dac_settle 0.120 LSB and mirror_settle 283 us at worst (CI run on b392852); calibration_range in CI, 0 at every corner, and doc/records/kickback.txt, flip codes 10, 11 and 11 against the ideal 10 (kickback_balance in signoff/pending).
+
+Repairs with the rest of the core drawn
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Repair
+     - Shown by
+   * - make decode printed nothing for 7.5 to 14.5 minutes on a fresh clone.
+     - The decode testbench runs its three ngspice sessions interactively, with a start-up file that leaves ngspice's progress on, and prints the simulated time that each has reached every 20 s. make decode shows the testbench's log as it grows.
+     - doc/records/decode_progress.md: the same figures, samples and iteration counts at tt as the batch runs.
+   * - make rt-temperature ran on the schematic netlists before layout, and the decode rows at ff_hot had never run with Rt at its 70 C value.
+     - Rt is drawn as 12 segments, so both targets draw the segments longer or shorter in a copy of the DAC's layout and simulate the five extracted blocks.
+     - make rt-temperature (doc/records/rt_temperature.txt) and make rt-hot-decode (doc/records/rt_hot_decode.txt): with Rt at its 0 C value the threshold at ss_cold reads 3.35 to 4.29 mV, 0.21 mV inside 4.5 mV, so the margin stays at 11 codes; at ff_hot with Rt at its 70 C value the decode has no bit error, code 22 and a release of 0.153 mV
+   * - Start-up took 811 us at ss_cold against the plan's 600 us, with about 25 fF of wiring on each picoampere node of the amplifier's DC feedback.
+     - The NMOS control devices stand in a row of their own right above MQF, MQS and MQT. vctln, nfb, vctlp and ibias_feedback carry 22, 8, 18 and 19 fF against 30, 22, 24 and 27 fF (signoff extract).
+     - startup at every corner: 532, 793 and 386 us at tt, ss_cold and ff_hot (CI run on b392852); against the amplifier drawn as before, the control row moved ss_cold from 821 to 793 us and ff_hot from 344 to 386 us (scratch runs in the README's drawn-core table); startup_budget in signoff/pending.
+
