@@ -153,6 +153,8 @@ The drawn cells' sizes are the bounding boxes of the GDS that `make layout` writ
 ![trim DAC layout](trim_dac_layout.png)
 ![bias mirrors layout](bias_mirrors_layout.png)
 
+Each block's own configuration gave, in the same CI run on b392852:
+
 | block alone | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | comparator | decisions at +/-2.5 mV through 3.0 Mohm and 46 fF, errors | 0 | 0 | 0 | 0 |

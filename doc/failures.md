@@ -14,16 +14,17 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **Kickback offset of about 10 codes.** Both inputs receive the same common-mode kick (about 0.4 fC) on unequal node capacitances, so the first calibration settled about 65 mV high. Fix: a 32 fF MIM on ref_in, sized to the estimated amp_out load, which brings the flip code within 1 LSB of the ideal.
 - **A mismatch sample beyond the trim range.** Once the detector and amplifier were extracted, their devices took new mismatch draws, and sample 10 calibrated to code 31 with its flip code beyond the trim range at tt and at ss_cold. Its comparator then decided 1 with no signal, and the threshold testbench stopped at that sample. In that run the calibrated codes spread with a sigma of about 4.4 codes against the plan's 0.6 mV (2 codes), and the comparator's input pair of 0.15 um^2 was the largest part of it. Fix: an input pair of W 1 um and L 0.6 um. Over the same 20 samples at tt the codes span 18 to 26 and sample 10 calibrates to 24, and larger latch devices moved nothing (scratch runs of the threshold testbench on the extracted core). The larger pair kicks amp_out about three times harder, 28 mV at tt against 9 mV, so the balancing MIM on ref_in was sized again (below).
 - **Threshold before trim spreads beyond the window.** The stretch row asks for mean plus 3 sigma within 4.5 mV at the nominal code, and the receiver reads 5.36 mV at tt and 5.81 mV at ss_cold (CI run on 3e2b888). The input pair above was the first attempt. Latch devices at four times their area gave a sigma of 0.85 mV against 0.80 mV, and a doubled input pair on top of them 0.73 mV, while the trim settling then missed its bound in 14 of 20 samples from the harder kick (signoff sims at tt in a scratch copy, 2026-12-26). The main amplifier against its replica is the largest static part, 0.63 mV sigma at the input. No fix: the row stays missed, the trim takes the spread out, and the attempts are in doc/records/threshold_untrimmed_attempts.md.
-- **Kickback balance after layout.** With the input pair enlarged and the amplifier extracted, the 4 x 4 um MIM on ref_in left the flip code at 11 against the ideal 10, and a 3 x 3 um MIM gave 9 at ff_hot (signoff sim of calibration at every corner). A 3.5 x 3.5 um MIM gives 10 at every corner (make kickback, doc/records/kickback.txt).
+- **Kickback balance after layout.** With the input pair enlarged and the amplifier extracted, the 4 x 4 um MIM on ref_in left the flip code at 11 against the ideal 10, and a 3 x 3 um MIM gave 9 at ff_hot (signoff sim of calibration at every corner). A 3.5 x 3.5 um MIM gave 10 at every corner (make kickback on 2026-12-25), until the comparator and the DAC were drawn (Balancing MIM no longer balanced, below).
 - **Rt 10% low.** res_xhigh_po gave 3.0 Mohm with no temperature set and 2.68 Mohm once .temp was given, and then it keeps no temperature coefficient in ngspice. Fix: L 406 um for 3.0 Mohm and an LSB of 6.0 mV at the comparator.
 - **Decisions at +/-2.5 mV wrong at reltol=1e-4.** The comparator's own testbench read inverted decisions after the first clock, on the schematic too, so the simulated trip point wandered by 2.5 to 10 mV. Fix: the comparator's configuration runs at reltol=2e-5, where the extracted trip point at tt moved by under 0.15 mV between 1e-5 and 5e-5 (signoff sim scratch runs of 2026-12-26). The receiver keeps reltol=1e-4, which the decode and threshold records were made with.
-- **First input quad off balance.** With the drains of the a units beside the end dummies, x_inn took 0.26 fF more coupling to tail and x_inp 0.16 fF more to vdd, and the extracted trip point sat at -0.73 mV at tt. Fix: the drains of each a and b pair face each other, so every drain strip has a tail strip on its other side. x_inp and x_inn now carry 6.363 and 6.378 fF, and the trip point is +0.35, +0.21 and +0.54 mV at tt, ss_cold and ff_hot (signoff extract and scratch runs of the decision testbench).
+- **First input quad off balance.** With the drains of the a units beside the end dummies, x_inn took 0.26 fF more coupling to tail and x_inp 0.16 fF more to vdd, and the extracted trip point sat at -0.73 mV at tt. Fix: the drains of each a and b pair face each other, so every drain strip has a tail strip on its other side. With the input pair of 0.6 um^2 a device then drawn, x_inp and x_inn carried 6.363 and 6.378 fF, and the trip point was +0.35, +0.21 and +0.54 mV at tt, ss_cold and ff_hot (signoff extract and scratch runs of the decision testbench); with the present pair they carry 6.49 and 6.51 fF.
 - **First DAC layout settled to 1.38 LSB at ss_cold.** src4 carried 58 fF and ref_in 45 fF of wiring, and a steering node switched in dumps its charge onto ref_in, which then settles through Rt. Fix: each steering node and ref_in come down a metal 3 spine, the MSB track is first in each channel with empty tracks between the steering nodes, the sink rows moved next to the steering pairs, and Rt stands beside the pairs. The settling error is now 0.12 LSB at worst (signoff sim of the dac testbench at every corner, 2026-12-26).
 - **A bypass on the sink gate made settling worse.** A 500 fF capacitor on nbias, tried in a scratch netlist, raised the error after 15 to 16, because the step of ref_in coupled onto the sink gate then recovers more slowly. It was not adopted.
 - **Balancing MIM no longer balanced.** With the comparator and the DAC drawn, the 3.5 x 3.5 um MIM on ref_in left flip codes of 12, 11 and 13 at tt, ss_cold and ff_hot, where the schematic DAC had given 10 at every corner. The comparator's kick on ref_in fell from 20.4 to 12.0 mV at tt while the one on amp_out stayed at 30.6 mV. A 2 x 2 um MIM, the smallest that the kit's generator draws, gave 11, 11 and 12, and so did none at all (signoff sim of calibration at the three corners in scratch copies, 2026-12-26). The segmented Rt also changes ref_in itself, since the kit's model puts half of each segment's body capacitance at each of its ends, so ref_in now carries 1/24 of Rt's body capacitance where the single body of the schematic put half. Fix: the MIM is removed. With the smaller input pair of the next entries the kicks are 21.5 mV on amp_out and 10.7 mV on ref_in at tt, and the flip codes 10, 11 and 11 (make kickback, doc/records/kickback.txt). A flip code of 10 at every corner is not reached, and kickback_balance in signoff/pending keeps it.
 - **Comparator too slow for high inputs at ss_cold, extracted.** The threshold at ss_cold read 5.29 mV in sample 16 against 4.5 mV (CI run on 4c3c679). Its amplifier sat 50 mV above the nominal level, so the comparator decided with both inputs near 0.75 V, and the extracted x and sa nodes carry 6.4 to 8.3 fF of wiring against the schematic's 1 fF. With the input pair's small current at that level the latch had not resolved when the clock fell, and the output kept its old state while amp_out stood 29 mV above ref_in. Run alone at ss_cold without mismatch, the extracted comparator first erred at 0.76 V and the schematic with its wire loads at 0.80 V. Tried, each in scratch runs of the extracted comparator alone: a low-threshold pair (good past 0.90 V, but a kick of 51 mV on amp_out at tt against 32 mV), units of 1 um by 0.3 um (to 0.84 V, kick 38 mV), units of 0.84 um by 0.36 um (to 0.80 V, kick 35 mV, and then trim_settling up to 0.169 mV at tt in a signoff sim of the threshold testbench), and a tail device of 1 or 2 um or of L 0.5 to 2 um (no gain). Fix: units of 0.5 um by 0.36 um, 0.36 um^2 a device against 0.6, which resolve to 0.80 V and kick amp_out by 23 mV. Their offset is 1.3 times larger, so the calibrated codes spread wider (threshold row below) and the stretch row on the untrimmed spread misses by more.
 - **Trim settling over its bound, extracted.** trim_settling read up to 0.162 mV at tt against 0.15 mV, in 3 of 20 samples (CI run on 4c3c679), from two slow moves after the search. First, the margin's jump of 11 codes swings the steering nodes, which couple onto the units' common gate ibias (8.3 fF of wiring and the devices' overlap) and onto the sink's gate nbias. ibias rose 1.4 mV and, held only by a 2 nA diode, recovered with a time constant of about 15 us, and nbias in about 3 us, so ref_in was still 1.2 mV short of its final value 12 us after a jump from 16 to 27 (scratch runs on tt sample 6). Second, the comparator's kick on amp_out is rectified by the amplifier's pseudo-resistors, so from the operating point amp_out creeps up by 1.6 mV over the first 40 us of clocking at tt without mismatch, and by up to 3 mV in samples whose amp_out sits low. The testbench starts clocking at its operating point, so both moves fall between the two readings. Fix: MIM from ibias to vdd, first 1.6 pF, which left ref_in within about 0.5 mV of its final value 12 us after the jump, and the smaller input pair above, whose kick lets amp_out creep by 1.2 mV. trim_settling then read 0.069 to 0.098 mV at tt and 0.041 to 0.091 mV at ss_cold (signoff sim of the threshold testbench on 2026-12-26, 38 of 40 samples; the next entry but one has the other two). The 1.6 pF delayed start-up (next entry), so the MIM is now 0.4 pF, with which trim_settling reads 0.067 to 0.119 mV at tt and 0.044 to 0.098 mV at ss_cold (signoff sim of the threshold testbench on f7fe2e5). An ideal 1 Mohm and 50 fF in each comparator input cut the creep to 0.5 mV in a scratch run, but the capacitance loads amp_out at 1 MHz (10 fF there costs 18% of the bandwidth), so it was not built.
 - **Start-up over its limit with the DAC's decoupling.** With 1.6 pF from ibias to vdd, start-up took 1132 us at ss_cold against 1000 us (CI run on 9fcb2c9), where it had taken 792 us without it (CI run on 4c3c679). At power-up the 2 nA diode alone charges ibias, so the units' current and with it ref_in come up late, and the comparator input difference settles last. Fix: two 10 x 10 um units, 0.4 pF, which still hold the unit gates through a change of code (entry above). Start-up at ss_cold took 823 us with 0.8 pF and 793 us with 0.4 pF, and 386 us at ff_hot with 0.4 pF (signoff sims of the start-up testbench in scratch copies, 2026-12-26).
+- **Amplifier bandwidth under the plan, extracted.** With the comparator drawn, the receiver's stability testbench reads 1.04, 1.09 and 0.96 MHz at tt, ss_cold and ff_hot against the plan's 1 MHz at every corner (CI run on b392852), where it read 1.10, 1.15 and 1.02 MHz with the comparator's schematic and its estimated wire loads (CI run on 3aea927). The comparator's extracted input wiring loads amp_out with 2.2 fF to the rails and 0.9 fF to inn; with its schematic in place of the extraction the testbench reads 1.01 MHz at ff_hot (signoff sim on a scratch copy of the configuration). No fix yet: at ff_hot the decode has no bit error and the release meets its bound, and more amplifier current would move every figure of the receiver (amplifier_bandwidth in signoff/pending).
 - **Rt's voltage coefficient overflowed in an operating point.** In two of the samples of the threshold run with 1.6 pF (tt samples 9 and 11) the first Newton iteration of an operating point threw one segment of Rt to about 1e80 V, where the square in the kit's voltage coefficient of the body overflows. ngspice reported the error, recovered by gmin stepping, and the testbench stopped on the error as it must. Fix: every run of the receiver starts its operating points from gmin stepping (noopiter). Sample 9's untrimmed search and sample 10's held search then gave the same decisions as before, and no error.
 
 ## Bias mirrors and amplifier
