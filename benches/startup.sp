@@ -5,9 +5,11 @@
 .param vdd=1.8 vdig=1.8
 
 * SUPPLY RAMP
-* The dc value serves the operating point that the ramp must reach.
+* The dc values serve the operating point that the ramps must reach. The
+* reference is sunk from vdd, so it ramps with the supply and the transient
+* starts from a discharged chip.
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-iref vdd iref 20n
+iref vdd iref dc 20n pwl(0 0 10u 20n)
 
 * CLOCK AND TRIM
 * The clock is held low so that kickback does not mask the settling. Trim sits at
