@@ -218,5 +218,8 @@ Repairs with the rest of the core drawn
      - make rt-temperature (doc/records/rt_temperature.txt) and make rt-hot-decode (doc/records/rt_hot_decode.txt): with Rt at its 0 C value the threshold at ss_cold reads 3.35 to 4.29 mV, 0.21 mV inside 4.5 mV, so the margin stays at 11 codes; at ff_hot with Rt at its 70 C value the decode has no bit error, code 22 and a release of 0.153 mV
    * - Start-up took 811 us at ss_cold against the plan's 600 us, with about 25 fF of wiring on each picoampere node of the amplifier's DC feedback.
      - The NMOS control devices stand in a row of their own right above MQF, MQS and MQT. vctln, nfb, vctlp and ibias_feedback carry 22, 8, 18 and 19 fF against 30, 22, 24 and 27 fF (signoff extract).
-     - startup at every corner: 532, 793 and 386 us at tt, ss_cold and ff_hot (CI run on b392852); against the amplifier drawn as before, the control row moved ss_cold from 821 to 793 us and ff_hot from 344 to 386 us (scratch runs in the README's drawn-core table); startup_budget in signoff/pending.
+     - startup at every corner from a discharged chip: 667, 957 and 496 us at tt, ss_cold and ff_hot (signoff sim on ee5acbd); startup_budget in signoff/pending.
+   * - The start-up testbench drew the reference from t = 0, so its transient began with the mirrors already biased and read start-up about a quarter short.
+     - iref ramps with the supply, as on the chip.
+     - the startup row above.
 

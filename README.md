@@ -27,7 +27,7 @@ All figures come from `signoff run` of the six configurations in the CI run of 2
 | analog power, clock running | 6 uW | 2.32 uW | | |
 | analog supply current, clock running | 6 uA | | | 1.42 uA |
 | amplifier loop phase margin | 45 deg | 105.5 deg | 105.7 deg | 104.3 deg |
-| start-up from a 10 us supply ramp: the latest of amp_out, ref and the comparator input difference | 1000 us | 532 us | 793 us | 386 us |
+| start-up from a 10 us ramp of the supply and the reference, clock held low: the latest of amp_out, ref and the comparator input difference (signoff sim on ee5acbd) | 1000 us | 667 us | 957 us | 496 us |
 | chain model's detector step at -45 dBm against the transistors' | 15% | 1.77% | | |
 | missed wake of the 8-bit pattern at -52 dBm, model and noise from .noise (stretch) | 1000 ppm | 2.5e-8 ppm | | |
 | failures of the logic's own testbench | 0 | 0 | | |
@@ -44,8 +44,8 @@ The configuration adds rows of its own (doc/design_review.rst). The same run gav
 | calibration_range: the logic's saturated flag after the search, nominal devices, from the calibration run with which the decode testbench starts | 0 | 0 | 0 | 0 |
 | trim_steps: smallest step between adjacent trim codes, in mean steps | at least 0.5 | 0.944 | 0.927 | 0.955 |
 | release: amp_out 1.5 us after the carrier of a -45 dBm bit stops, against the carrier-off lead, at the amplifier input | 0.75 mV | 0.027 mV | 0.396 mV | 0.153 mV |
-| startup_output: amp_out within 2 mV of its operating point | 1000 us | 532 us | 793 us | 386 us |
-| startup_reference: ref within 2 mV of its operating point | 1000 us | 169 us | 234 us | 175 us |
+| startup_output: amp_out within 2 mV of its operating point (signoff sim on ee5acbd) | 1000 us | 667 us | 957 us | 496 us |
+| startup_reference: ref within 2 mV of its operating point (signoff sim on ee5acbd) | 1000 us | 384 us | 411 us | 309 us |
 
 The release is the size of the difference from the lead, so a reading near zero, as at tt, means that amp_out is back at its lead level 1.5 us after the carrier stops.
 
@@ -120,9 +120,6 @@ These receiver figures moved by more than 2% from the CI run on 3aea927, where t
 | analog power at tt | 2.22 uW | 2.32 uW | the comparator's extraction (A/B: 2.19 uW with its schematic); its internal nodes carry 6.5 to 8.3 fF against the 1 fF estimated, and each clock charges them |
 | supply current at ff_hot | 1.35 uA | 1.42 uA | the same (A/B: 1.33 uA) |
 | amplifier bandwidth | 1.10, 1.15, 1.02 MHz | 1.04, 1.09, 0.96 MHz | the comparator's input wiring on amp_out, 2.2 fF to the rails and 0.9 fF to inn (A/B: 1.01 MHz at ff_hot); 0.96 MHz misses the plan's 1 MHz (amplifier_bandwidth in signoff/pending) |
-| start-up at ff_hot | 320 us | 386 us | mostly the amplifier's layout since 3aea927, whose main change is the control row of the DC feedback (A/B: 344 us with the amplifier of 3aea927, and 821 us at ss_cold against 793 us), the rest the three new blocks together; putting any one of them back as a schematic moved it by under 6 us |
-| start-up at tt | 511 us | 532 us | the same (A/B: 524 us with the amplifier of 3aea927) |
-| ref's start-up | 218, 330, 174 us | 169, 234, 175 us | the DAC's extraction (A/B: 219, 329 and 176 us with its schematic) |
 | trim_steps | 0.989, 0.985, 0.991 | 0.944, 0.927, 0.955 | the DAC's extraction (A/B: 0.985, 0.983, 0.984 with its schematic); the smallest step is now the one from 29 to 30 |
 | threshold after trim, range | 2.89 to 3.44 mV at tt, 3.39 to 3.95 mV at ss_cold | 2.75 to 3.79 mV, 3.24 to 4.19 mV | the comparator's smaller input pair (doc/failures.md, Comparator too slow for high inputs): its offset spreads the calibrated codes over 15 to 28 against 18 to 27; the means moved by under 2% |
 | threshold before trim, sigma | 0.80, 0.84 mV | 1.16, 1.18 mV | the same pair, 0.36 um^2 a device against 0.6 |
@@ -133,7 +130,7 @@ These receiver figures moved by more than 2% from the CI run on 3aea927, where t
 | release pole of the model | 866 kHz | 884 kHz | the same (A/B: 877 kHz) |
 | missed wake at -52 dBm (stretch) | 2.3e-8 ppm | 2.5e-8 ppm | follows the model's step and noise, far in the tail where it moves steeply |
 
-The detector step, S11, the detector's input capacitance, the gains, the high-pass corner, the phase margin, the trim step and the calibration cycles moved by under 2%.
+The detector step, S11, the detector's input capacitance, the gains, the high-pass corner, the phase margin, the trim step and the calibration cycles moved by under 2%. Start-up is not compared, since its testbench has changed since both runs.
 
 The specification asks how far the schematic estimates of the detector's gate capacitance and conversion gain lie from extraction. The schematic estimate is the schematic with its estimated wire loads (2 fF on rf_gate, x and vcas), the view that the match was computed and frozen from (doc/records/front_end_schematic.txt). The extraction is that of the CI run above.
 
@@ -159,16 +156,16 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 | decode, with the calibration run with which it starts | 9 | 4,182,695 | 705,016 | 6,429 s |
 | threshold | 120 | 2,677,528 | 38,719 | 4,330 s |
 | model, and its planted fault | 15 | 220,956 | 54,853 | 330 s |
-| startup | 3 | 42,589 | 14,405 | 76 s |
+| startup | 3 | 43,076 | 14,605 | 165 s |
 | trim, and its planted fault | 6 | 37,298 | 6,388 | 54 s |
 | supply | 2 | 32,761 | 16,628 | 49 s |
 | comparator decision, the comparator alone | 3 | 25,065 | 8,606 | 28 s |
 | dac, the trim DAC alone | 3 | 18,442 | 6,437 | 17 s |
 | mirrors, the bias mirrors alone | 3 | 7,374 | 2,498 | 5 s |
 | s11 and stability, in the receiver and in the detector's and amplifier's own configurations, with the layout fault | 15 | 13,581 | 1,899 | 24 s |
-| all | 179 | 7,258,289 | 705,016 | 11,343 s |
+| all | 179 | 7,258,776 | 705,016 | 11,432 s |
 
-These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 241,711 iterations of the budget. The logic's testbench and the flow run no ngspice.
+These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s, except for the startup row, which is from the signoff sims of its testbench on ee5acbd (the three corners at once), and which the all row takes in; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 241,224 iterations of the budget. The logic's testbench and the flow run no ngspice.
 
 ### Sweeps outside CI
 
@@ -247,4 +244,4 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayou
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, drives the clock at 1 MHz with 5 ns edges through 1 kohm, and draws the 20 nA reference from the supply. The decode testbench runs the calibration deck first, which gives the calibration rows (cycles from start to done and the saturated flag) and the code, and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration deck ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench records 1.3 ms from the supply ramp. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The comparator's own testbench drives both inputs through 3.0 Mohm and 46 fF, the extracted amplifier's output impedance at tt, at +/-1.25 mV each about the amplifier's quiescent level from an operating point of the amplifier and mirrors at the corner, with reltol=2e-5, and reads eight decisions of alternating sign. The trim DAC's own testbench holds ref through the replica's Thevenin equivalent (0.57 V and 142 kohm at tt), loads ref_in with the comparator's schematic with its clock held, takes ibias from the mirrors' schematic, and reads ref_in against ref 1 us after each change of 7 to 8 and back and of 15 to 16 and back, each pair from its own operating point, against the value at the end of a 20 us hold. The mirrors' own testbench ramps the supply over 10 us with every output held 0.5 V below it and reads each output current against its operating point, with abstol and gmin of 1e-15 and Gear integration for the picoampere output. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.
+Every testbench feeds the receiver from `.param vdd`, draws the 20 nA reference from the supply and drives the clock through 1 kohm. The decode, calibration, supply and threshold testbenches run the clock at 1 MHz with 5 ns edges, and the others hold it low. The decode testbench runs the calibration deck first, which gives the calibration rows (cycles from start to done and the saturated flag) and the code, and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration deck ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench ramps the supply and the reference together over 10 us, so that its record of 1.3 ms starts from a discharged chip, and holds the clock low and the code at 21. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The comparator's own testbench drives both inputs through 3.0 Mohm and 46 fF, the extracted amplifier's output impedance at tt, at +/-1.25 mV each about the amplifier's quiescent level from an operating point of the amplifier and mirrors at the corner, with reltol=2e-5, and reads eight decisions of alternating sign. The trim DAC's own testbench holds ref through the replica's Thevenin equivalent (0.57 V and 142 kohm at tt), loads ref_in with the comparator's schematic with its clock held, takes ibias from the mirrors' schematic, and reads ref_in against ref 1 us after each change of 7 to 8 and back and of 15 to 16 and back, each pair from its own operating point, against the value at the end of a 20 us hold. The mirrors' own testbench ramps the supply over 10 us with every output held 0.5 V below it and reads each output current against its operating point, with abstol and gmin of 1e-15 and Gear integration for the picoampere output. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.

@@ -102,10 +102,10 @@ The transistors' step in this table is read at the end of a 0.8 us burst, so it 
 | calibrated codes | 20 mismatch samples at each corner | 15 to 28 | 16 to 28 | | extracted core |
 | calibration | start to done | 28 cycles | 28 cycles | 28 cycles | extracted core, logic in d_cosim |
 | trim step at the comparator | | 5.69 mV | 6.31 mV | 5.04 mV | extracted core |
-| start-up | from a 10 us supply ramp until amp_out, ref and the comparator input difference stay within 2 mV | 532 us | 793 us | 386 us | extracted core |
-| settling from power-up until calibrated | start-up, then start and 30 cycles | 562 us | 823 us | 416 us | sum of the two rows above |
+| start-up | from a discharged chip, supply and reference ramped together over 10 us, clock held low, until amp_out, ref and the comparator input difference stay within 2 mV (signoff sim on ee5acbd) | 667 us | 957 us | 496 us | extracted core |
+| settling from power-up until calibrated | start-up, then start and 30 cycles | 697 us | 987 us | 526 us | sum of the two rows above |
 
-Before trim the threshold spreads too far for the window (mean plus 3 sigma is 6.54 and 6.92 mV). After trim every sample lies within 1.2 mV of the target, the mean 0.21 mV above it at tt and 0.64 mV above it at ss_cold. Rt's body loses its temperature coefficient in ngspice; drawn at its value at 0 C on the high resistor corner, the threshold at ss_cold read 3.35 to 4.29 mV (make rt-temperature, doc/records/rt_temperature.txt). The logic cannot tell when the bias has settled, so start must follow the supply by at least the start-up time. A host that waits 1 ms after power-up and then asserts start has a calibrated receiver 1.03 ms after power-up at every corner.
+Before trim the threshold spreads too far for the window (mean plus 3 sigma is 6.54 and 6.92 mV). After trim every sample lies within 1.2 mV of the target, the mean 0.21 mV above it at tt and 0.64 mV above it at ss_cold. Rt's body loses its temperature coefficient in ngspice; drawn at its value at 0 C on the high resistor corner, the threshold at ss_cold read 3.35 to 4.29 mV (make rt-temperature, doc/records/rt_temperature.txt). The logic cannot tell when the bias has settled, so start must follow the supply by at least the start-up time. A host that holds the clock low until it asserts start, 1 ms after power-up, has a calibrated receiver 1.03 ms after power-up at every corner. With the clock running through start-up, 1 ms is too short at ss_cold, and no testbench here measures how long that host must wait.
 
 ### Match
 
