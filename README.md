@@ -130,7 +130,7 @@ These receiver figures moved by more than 2% from the CI run on 3aea927, where t
 | release pole of the model | 866 kHz | 884 kHz | the same (A/B: 877 kHz) |
 | missed wake at -52 dBm (stretch) | 2.3e-8 ppm | 2.5e-8 ppm | follows the model's step and noise, far in the tail where it moves steeply |
 
-The detector step, S11, the detector's input capacitance, the gains, the high-pass corner, the phase margin, the trim step and the calibration cycles moved by under 2%. Start-up is not compared, since its testbench has changed since both runs.
+The detector step, S11, the detector's input capacitance, the gains, the high-pass corner, the phase margin, the trim step and the calibration cycles moved by under 2%. Start-up is not compared, because its testbench changed after both runs.
 
 The specification asks how far the schematic estimates of the detector's gate capacitance and conversion gain lie from extraction. The schematic estimate is the schematic with its estimated wire loads (2 fF on rf_gate, x and vcas), the view that the match was computed and frozen from (doc/records/front_end_schematic.txt). The extraction is that of the CI run above.
 
@@ -165,7 +165,7 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 | s11 and stability, in the receiver and in the detector's and amplifier's own configurations, with the layout fault | 15 | 13,581 | 1,899 | 24 s |
 | all | 179 | 7,258,776 | 705,016 | 11,432 s |
 
-These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s, except for the startup row, which is from the signoff sims of its testbench on ee5acbd (the three corners at once), and which the all row takes in; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 241,224 iterations of the budget. The logic's testbench and the flow run no ngspice.
+These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s, except that the startup row, and with it the all row, takes the start-up testbench's three runs from its signoff sims on ee5acbd; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 241,224 iterations of the budget. The logic's testbench and the flow run no ngspice.
 
 ### Sweeps outside CI
 
@@ -244,4 +244,4 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayou
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, draws the 20 nA reference from the supply and drives the clock through 1 kohm. The decode, calibration, supply and threshold testbenches run the clock at 1 MHz with 5 ns edges, and the others hold it low. The decode testbench runs the calibration deck first, which gives the calibration rows (cycles from start to done and the saturated flag) and the code, and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration deck ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench ramps the supply and the reference together over 10 us, so that its record of 1.3 ms starts from a discharged chip, and holds the clock low and the code at 21. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The comparator's own testbench drives both inputs through 3.0 Mohm and 46 fF, the extracted amplifier's output impedance at tt, at +/-1.25 mV each about the amplifier's quiescent level from an operating point of the amplifier and mirrors at the corner, with reltol=2e-5, and reads eight decisions of alternating sign. The trim DAC's own testbench holds ref through the replica's Thevenin equivalent (0.57 V and 142 kohm at tt), loads ref_in with the comparator's schematic with its clock held, takes ibias from the mirrors' schematic, and reads ref_in against ref 1 us after each change of 7 to 8 and back and of 15 to 16 and back, each pair from its own operating point, against the value at the end of a 20 us hold. The mirrors' own testbench ramps the supply over 10 us with every output held 0.5 V below it and reads each output current against its operating point, with abstol and gmin of 1e-15 and Gear integration for the picoampere output. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.
+Every testbench feeds the receiver from `.param vdd`, draws the 20 nA reference from the supply and drives the clock through 1 kohm. The decode, calibration, supply and threshold testbenches run the clock at 1 MHz with 5 ns edges, and the others hold it low. The decode testbench runs the calibration deck first, which gives the calibration rows (cycles from start to done and the saturated flag) and the code, and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration deck ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench ramps the supply and the reference together over 10 us, so that its record of 1.3 ms starts from a discharged chip, and holds the code at 21. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The comparator's own testbench drives both inputs through 3.0 Mohm and 46 fF, the extracted amplifier's output impedance at tt, at +/-1.25 mV each about the amplifier's quiescent level from an operating point of the amplifier and mirrors at the corner, with reltol=2e-5, and reads eight decisions of alternating sign. The trim DAC's own testbench holds ref through the replica's Thevenin equivalent (0.57 V and 142 kohm at tt), loads ref_in with the comparator's schematic with its clock held, takes ibias from the mirrors' schematic, and reads ref_in against ref 1 us after each change of 7 to 8 and back and of 15 to 16 and back, each pair from its own operating point, against the value at the end of a 20 us hold. The mirrors' own testbench ramps the supply over 10 us with every output held 0.5 V below it and reads each output current against its operating point, with abstol and gmin of 1e-15 and Gear integration for the picoampere output. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.

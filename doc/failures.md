@@ -70,6 +70,7 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **Calibration never ran in the command testbenches.** The d_cosim model names the logic as $ROOT/build/rtl/calibration.vvp. signoff replaces $ROOT in plain decks, but a command testbench that only included benches/cosim.inc passed the literal path, Icarus found no file and the logic held every output at 0 without an error. Fix: benches/bench.tcl reads the project's includes into the deck and links the logic's build into the run folder.
 - **Threshold shifted by the staircase.** With every step downward, the amplifier's high-pass corner integrated the staircase, so the calibration after it found code 24 instead of 21. Fix: each step is followed by an opposite pulse of equal area.
 - **Second staircase off by 1.1 mV.** The large steps at the end of the first staircase left charge on gn, because the pseudo-resistor conducts unevenly on the two sides of a balanced pulse, so one code appeared to move the threshold by 1.1 mV instead of 0.3 mV. Fix: the trimmed and untrimmed staircases run as two sessions from the operating point.
+- **Start-up read from a biased chip.** The start-up testbench drew the 20 nA reference with no ramp, so it flowed while vdd was still 0 V and the transient began with the mirrors' diodes already carrying it. On the chip iref is sunk from vdd and cannot flow before the supply. Start-up read 532, 793 and 386 us at tt, ss_cold and ff_hot (CI run on b392852). Fix: iref ramps with the supply over 10 us, and start-up reads 667, 957 and 496 us (CI run on 93cbc55). The mirrors' own testbench still draws its reference the same way (mirror_settle_start in signoff/pending).
 - **Start-up testbench read no operating point.** Vectors made after `op` are not reachable by name once `tran` has made a new plot. Fix: the operating-point values are kept as control variables.
 - **Threshold 0.1 to 0.4 mV higher from a fresh operating point.** Stepped from an operating point at the calibrated code, with static sources in place of the logic, the threshold read 2.60 to 3.50 mV over 20 samples at tt, against 2.50 to 3.20 mV when stepped straight after the search. The circuit's state was not the cause: after a change of code, amp_out and ref_in came within 20 uV of the held operating point by 43 us (scratch runs of sample 4 at tt). The cause was numerical. The logic's bridges on the clock and on the comparator output put breakpoints into the record, and with them the simulated comparator decided 0.3 mV (input referred) away from the record without them. With reltol=1e-5 both records gave 2.70 mV, as did the record with the bridges at reltol=1e-4, and a record without the bridges gave 2.60 mV with a 2 ns time-step limit. Fix: the logic sits idle in every threshold run, its trim outputs on unused nodes where static sources hold a code, so every record has the same breakpoints. The threshold stepped from the held operating point then agreed with the one stepped straight after the search within 1 uV in samples 1 to 4 at tt (signoff sim of 2026-12-25, before the second calibrating staircase was dropped for run time). Between the tighter settings the threshold still moved by 0.1 mV, one step of the staircase, which is the resolution to read these figures with.
 - **Staircase threshold biased low by its own history.** Each balanced pulse of the staircase left charge on gn, because the pseudo-resistor conducts far more while amp_out is below its quiescent level than above it, and the charge of the earlier steps lowered the step that flipped the comparator. Single trials from the operating point flipped 0.10 to 0.50 mV above the staircase's threshold in the samples tried (doc/records/threshold_search.md). A first successive-approximation search with seven balanced trials in one record still read up to 0.35 mV low. Fix: every trial of the search is a transient of its own from the operating point at the code under test.
