@@ -12,9 +12,11 @@
 .option abstol=1e-15 gmin=1e-15 method=gear
 
 * SUPPLY RAMP
-* The dc value serves the operating point that the ramp must reach.
+* The dc values serve the operating point that the ramp must reach. The
+* reference is sunk from vdd, so it ramps with the supply and the transient
+* starts from discharged mirrors.
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-iref vdd iref 20n
+iref vdd iref dc 20n pwl(0 0 10u 20n)
 
 * LOADS
 * Every output is held 0.5 V under the supply, where the PMOS diode that it
