@@ -198,7 +198,7 @@ A reviewer read the plan's last parts (the comparator, trim DAC and bias mirrors
    * - R18. A comparator row at +/-1 mV on the receiver's unequal inputs sees the kick imbalance, which changes 7.5 times over the corners, and DC rows of the mirrors or the DAC cannot fail on a capacitance-only extraction of nominal devices.
      - serious (comparator), moderate (DAC, mirrors)
      - Each block-alone row is dynamic and catches what layout does: the comparator's decisions at +/-2.5 mV through equal source impedances, the DAC's settling 1 us after each carry, and the mirrors' start-up to within 5% of every output. The kick balance on the receiver's unequal inputs stays judged by calibration_range and make kickback.
-     - decision_errors, dac_settle and mirror_settle in the blocks' own configurations: no decision error at any corner, dac_settle 0.120 LSB and mirror_settle 283 us at worst (CI run on b392852); calibration_range in CI, 0 at every corner, and doc/records/kickback.txt, flip codes 10, 11 and 11 against the ideal 10 (kickback_balance in signoff/pending).
+     - decision_errors, dac_settle and mirror_settle in the blocks' own configurations: no decision error at any corner and dac_settle 0.120 LSB at worst (CI run on b392852); mirror_settle 415, 456 and 351 us at tt, ss_cold and ff_hot, failing its 300 us at every corner (signoff sims on bd955a2; in signoff/pending); calibration_range in CI, 0 at every corner, and doc/records/kickback.txt, flip codes 10, 11 and 11 against the ideal 10 (kickback_balance in signoff/pending).
 
 Repairs with the rest of the core drawn
 ---------------------------------------
@@ -222,4 +222,7 @@ Repairs with the rest of the core drawn
    * - The start-up testbench drew the reference from t = 0, so its transient began with the mirrors already biased and read start-up about a fifth short.
      - iref ramps with the supply, as on the chip.
      - the startup row above.
+   * - The mirrors' own testbench drew the reference from t = 0 too, so mirror_settle was read from biased mirrors.
+     - iref ramps with the supply, as on the chip.
+     - R18: mirror_settle now fails its 300 us at every corner.
 

@@ -66,7 +66,7 @@ The same run printed these design figures beside the rows.
 | S11 at 902 and 928 MHz | -9.8, -7.3 dB | -10.1, -7.0 dB | -9.3, -7.6 dB | s11 |
 | noise at the amplifier input, 1 kHz to 1 MHz | 0.33 mV | | | model |
 
-All six configurations give SIGNOFF PASS. The receiver's meets every binding row, and its two stretch rows print as met (S11 at tt, the missed wake) and missed (the threshold before trim, after three attempts in doc/records/threshold_untrimmed_attempts.md). The five block configurations add zero DRC errors, an LVS match and their own rows met (table under Drawn core). All four planted faults are caught. signoff/pending lists the stretch row missed and every plan budget or check outside the simulator that is not met, with its reason, and CI prints it.
+Five configurations give SIGNOFF PASS: the receiver's and those of the detector, the amplifier, the comparator and the trim DAC. The receiver's meets every binding row, and its two stretch rows print as met (S11 at tt, the missed wake) and missed (the threshold before trim, after three attempts in doc/records/threshold_untrimmed_attempts.md). The five block configurations add zero DRC errors and an LVS match. Four of them meet their own rows. The bias mirrors' configuration gives SIGNOFF OPEN, because mirror_settle fails its 300 us at every corner (table under Drawn core). All four planted faults are caught. signoff/pending lists the stretch row missed, the mirrors' row and every plan budget or check outside the simulator that is not met, with its reason, and CI prints it.
 
 ### Chain model, logic and flow
 
@@ -111,7 +111,9 @@ Each block's own configuration, in the same CI run:
 | amplifier | loop phase margin | 45 deg | 105.0 deg | 105.0 deg | 104.1 deg |
 | comparator | decision_errors: +/-2.5 mV through 3.0 Mohm and 46 fF, eight decisions | 0 | 0 | 0 | 0 |
 | trim DAC | dac_settle: ref_in 1 us after each carry against its settled value | 0.25 LSB | 0.086 LSB | 0.120 LSB | 0.059 LSB |
-| bias mirrors | mirror_settle: every output within 5% after a 10 us supply ramp | 300 us | 257 us | 283 us | 214 us |
+| bias mirrors | mirror_settle: every output within 5% after a 10 us supply ramp | 300 us | 415 us, fails | 456 us, fails | 351 us, fails |
+
+The bias mirrors' row fails the specification's 300 us at every corner and stands in signoff/pending. It comes from the signoff sims on bd955a2, from discharged mirrors with the reference ramped with the supply, and the picoampere feedback output settles last.
 
 These receiver figures moved by more than 2% from the CI run on 3aea927, where the comparator, the DAC and the mirrors were schematics with estimated wire loads and the detector and amplifier were already drawn. A cause marked A/B was shown by running the same testbench on a scratch copy of the receiver's configuration with one block's schematic in place of its extraction, or with the amplifier drawn as at 3aea927 (signoff sim on b392852, 2026-12-26, not committed).
 
@@ -161,11 +163,11 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 | supply | 2 | 32,761 | 16,628 | 49 s |
 | comparator decision, the comparator alone | 3 | 25,065 | 8,606 | 28 s |
 | dac, the trim DAC alone | 3 | 18,442 | 6,437 | 17 s |
-| mirrors, the bias mirrors alone | 3 | 7,374 | 2,498 | 5 s |
+| mirrors, the bias mirrors alone | 3 | 7,706 | 2,711 | 7 s |
 | s11 and stability, in the receiver and in the detector's and amplifier's own configurations, with the layout fault | 15 | 13,581 | 1,899 | 24 s |
-| all | 179 | 7,258,776 | 705,016 | 11,432 s |
+| all | 179 | 7,259,108 | 705,016 | 11,434 s |
 
-These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s, except that the startup row, and with it the all row, takes the start-up testbench's three runs from its signoff sims on ee5acbd; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 241,224 iterations of the budget. The logic's testbench and the flow run no ngspice.
+These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s, except that the startup and mirrors rows, and with them the all row, take their testbenches' three runs each from the signoff sims on ee5acbd and bd955a2; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 240,892 iterations of the budget. The logic's testbench and the flow run no ngspice.
 
 ### Sweeps outside CI
 
@@ -244,4 +246,4 @@ The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen, KLayou
 
 ## Testbench conditions
 
-Every testbench feeds the receiver from `.param vdd`, draws the 20 nA reference from the supply and drives the clock through 1 kohm. The decode, calibration, supply and threshold testbenches run the clock at 1 MHz with 5 ns edges, and the others hold it low. The decode testbench runs the calibration deck first, which gives the calibration rows (cycles from start to done and the saturated flag) and the code, and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration deck ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench ramps the supply and the reference together over 10 us, so that its record of 1.3 ms starts from a discharged chip, and holds the code at 21. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The comparator's own testbench drives both inputs through 3.0 Mohm and 46 fF, the extracted amplifier's output impedance at tt, at +/-1.25 mV each about the amplifier's quiescent level from an operating point of the amplifier and mirrors at the corner, with reltol=2e-5, and reads eight decisions of alternating sign. The trim DAC's own testbench holds ref through the replica's Thevenin equivalent (0.57 V and 142 kohm at tt), loads ref_in with the comparator's schematic with its clock held, takes ibias from the mirrors' schematic, and reads ref_in against ref 1 us after each change of 7 to 8 and back and of 15 to 16 and back, each pair from its own operating point, against the value at the end of a 20 us hold. The mirrors' own testbench ramps the supply over 10 us with every output held 0.5 V below it and reads each output current against its operating point, with abstol and gmin of 1e-15 and Gear integration for the picoampere output. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.
+Every testbench feeds the receiver from `.param vdd`, draws the 20 nA reference from the supply and drives the clock through 1 kohm. The decode, calibration, supply and threshold testbenches run the clock at 1 MHz with 5 ns edges, and the others hold it low. The decode testbench runs the calibration deck first, which gives the calibration rows (cycles from start to done and the saturated flag) and the code, and then decodes with that code set from the operating point, once with the sample nearest mid-bit 1.55 us into each bit and once at 2.45 us, each record ending once its last decision is read. The early record also gives the release row and the detector step at -45 dBm, det_out averaged over the last clock period of the lead and of the first bit. The calibration deck ends 3.5 us after done. The supply testbench averages the supply current over 5 to 15 us with the clock running, and the start-up testbench ramps the supply and the reference together over 10 us, so that its record of 1.3 ms starts from a discharged chip, and holds the code at 21. The threshold testbench runs a search with the logic in the loop and averages the comparator input difference 12 us after it. It then holds the code found and searches the step at amp_in through 1 nF that flips the comparator by successive approximation, seven trials at 0.05 mV that each start from the operating point, with the step 1.0 us in and decided 0.5 us later. A second search holds the nominal code, in five trials at 0.2 mV. The trim testbench counts the code from 0 to 31, 2 us a code with the clock held, and reads ref_in against ref at the end of each code. The detector's own s11 testbench drives the detector and Rg alone through the frozen match, with the mirror's 75 nA and 0.5 pF on det_out as in the deck that computed the match. The comparator's own testbench drives both inputs through 3.0 Mohm and 46 fF, the extracted amplifier's output impedance at tt, at +/-1.25 mV each about the amplifier's quiescent level from an operating point of the amplifier and mirrors at the corner, with reltol=2e-5, and reads eight decisions of alternating sign. The trim DAC's own testbench holds ref through the replica's Thevenin equivalent (0.57 V and 142 kohm at tt), loads ref_in with the comparator's schematic with its clock held, takes ibias from the mirrors' schematic, and reads ref_in against ref 1 us after each change of 7 to 8 and back and of 15 to 16 and back, each pair from its own operating point, against the value at the end of a 20 us hold. The mirrors' own testbench ramps the supply and the reference together over 10 us, so that it starts from discharged mirrors, with every output held 0.5 V below the supply, and reads each output current against its operating point, with abstol and gmin of 1e-15 and Gear integration for the picoampere output. The search runs keep the logic's input bridges, so that every record has the same breakpoints (doc/failures.md, Testbenches). The model testbench runs the receiver level with the clock held low and the nominal code: an operating point, AC runs at 915 MHz and from det_out, driven there by a current, and .noise of amp_out against ref_in with the Sparse solver; then a -60 dBm burst from 0.05 to 0.65 us, read over its last 100 ns and again 0.23 us after the carrier stops, and a -45 dBm burst to 0.85 us, both at the 50 ps step limit. ngspice's devices are silent in transient, so no figure here includes noise except the model's missed-wake estimate, which takes it from .noise.

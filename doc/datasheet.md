@@ -159,9 +159,11 @@ Each block's own configuration gave, in the same CI run on b392852:
 |---|---|---|---|---|---|
 | comparator | decisions at +/-2.5 mV through 3.0 Mohm and 46 fF, errors | 0 | 0 | 0 | 0 |
 | trim DAC | ref_in 1 us after each carry against its settled value | 0.25 LSB | 0.086 LSB | 0.120 LSB | 0.059 LSB |
-| bias mirrors | every output within 5% after a 10 us supply ramp | 300 us | 257 us | 283 us | 214 us |
+| bias mirrors | every output within 5% after a 10 us supply ramp | 300 us | 415 us, fails | 456 us, fails | 351 us, fails |
 | amplifier | loop phase margin | 45 deg | 105.0 deg | 105.0 deg | 104.1 deg |
 | detector | S11 at 915 MHz through the frozen match | -8 dB | -22.9 dB | -21.2 dB | -25.7 dB |
+
+The bias mirrors fail the specification's 300 us at every corner. Their row comes from the signoff sims on bd955a2, from discharged mirrors with the 20 nA reference ramped with the supply. The picoampere feedback output settles last; the nanoampere outputs are within 5% by 110, 117 and 102 us. The receiver's start-up, which contains the mirrors' settling, meets its 1000 us at every corner. The row stands in signoff/pending.
 
 ### Calibration logic
 

@@ -37,7 +37,8 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **Closed-loop gain 8% high at ff_hot.** The loop gain at 100 kHz was only about 12 and the feedback element's coupling added a few percent. Fix: larger cascode ratios, raising the open-loop gain from 430 to about 700, and shorter elements.
 - **Timer device outside the model's range.** A 40 um long device has no model bin. Fix: two 20 um devices in series.
 - **Picoampere output read through the simulator's tolerances.** The mirrors' own testbench first read the feedback output, about 20 pA, with ngspice's default abstol of 1 pA and gmin of 1 pS. gmin added 1.6 pA across its drain junction and moved the settling time by 8 us, and the trapezoidal rule left the divider's stiff nodes ringing, so the record ended 2.2% off the operating point at ff_hot. Fix: abstol and gmin of 1e-15 and Gear integration in that testbench, with the final values taken from an operating point that the record must end within 0.5% of.
-- **Slow tail of the picoampere output.** From the supply ramp, the cascodes' gate-drain overlap lifts iref to 1.17 V against 0.93 V at rest, nm rises 0.1 V, and the ibias_dac chain and the divider carry about ten times their current. The feedback output then dips to about 1.4 pA at 80 us and recovers as the divider's inner nodes discharge, so it settles within 5% after 257, 283 and 214 us at tt, ss_cold and ff_hot on the extraction against the plan's 179 to 187 us. This testbench does not reproduce the plan's figure on the schematic either, which with its wire loads gives 256, 279 and 213 us, so the layout adds little. No fix: the row's 300 us holds, with 17 us to spare at ss_cold (signoff run of the mirrors' configuration, 2026-12-26).
+- **Slow tail of the picoampere output.** From the supply ramp, the cascodes' gate-drain overlap lifts iref to 1.17 V against 0.93 V at rest, nm rises 0.1 V, and the ibias_dac chain and the divider carry about ten times their current. The feedback output then dips to about 1.4 pA at 80 us and recovers as the divider's inner nodes discharge, so it settles within 5% after 257, 283 and 214 us at tt, ss_cold and ff_hot on the extraction against the plan's 179 to 187 us. This testbench does not reproduce the plan's figure on the schematic either, which with its wire loads gives 256, 279 and 213 us, so the layout adds little. No fix: the row's 300 us held, with 17 us to spare at ss_cold (signoff run of the mirrors' configuration, 2026-12-26). These figures were read from biased mirrors; the entry below gives them from discharged ones.
+- **Mirrors' settling read from biased mirrors.** The mirrors' own testbench drew the 20 nA reference with no ramp, so it flowed while vdd was still 0 V and the transient began with the diodes already carrying it, which no chip sees. mirror_settle read 257, 283 and 214 us at tt, ss_cold and ff_hot (CI runs on b392852 and 93cbc55). Fix of the testbench: iref ramps with the supply over 10 us, and the row reads 415, 456 and 351 us, failing its 300 us at every corner (signoff sims on bd955a2). The picoampere feedback output still settles last, and the nanoampere outputs take 110, 117 and 102 us. No fix of the circuit has been tried; the row stands in signoff/pending, and the receiver's start-up, which contains the mirrors' settling, meets its 1000 us.
 
 ## Layout
 
@@ -70,7 +71,7 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **Calibration never ran in the command testbenches.** The d_cosim model names the logic as $ROOT/build/rtl/calibration.vvp. signoff replaces $ROOT in plain decks, but a command testbench that only included benches/cosim.inc passed the literal path, Icarus found no file and the logic held every output at 0 without an error. Fix: benches/bench.tcl reads the project's includes into the deck and links the logic's build into the run folder.
 - **Threshold shifted by the staircase.** With every step downward, the amplifier's high-pass corner integrated the staircase, so the calibration after it found code 24 instead of 21. Fix: each step is followed by an opposite pulse of equal area.
 - **Second staircase off by 1.1 mV.** The large steps at the end of the first staircase left charge on gn, because the pseudo-resistor conducts unevenly on the two sides of a balanced pulse, so one code appeared to move the threshold by 1.1 mV instead of 0.3 mV. Fix: the trimmed and untrimmed staircases run as two sessions from the operating point.
-- **Start-up read from a biased chip.** The start-up testbench drew the 20 nA reference with no ramp, so it flowed while vdd was still 0 V and the transient began with the mirrors' diodes already carrying it. On the chip iref is sunk from vdd and cannot flow before the supply. Start-up read 532, 793 and 386 us at tt, ss_cold and ff_hot (CI run on b392852). Fix: iref ramps with the supply over 10 us, and start-up reads 667, 957 and 496 us (CI run on 93cbc55). The mirrors' own testbench still draws its reference the same way (mirror_settle_start in signoff/pending).
+- **Start-up read from a biased chip.** The start-up testbench drew the 20 nA reference with no ramp, so it flowed while vdd was still 0 V and the transient began with the mirrors' diodes already carrying it. On the chip iref is sunk from vdd and cannot flow before the supply. Start-up read 532, 793 and 386 us at tt, ss_cold and ff_hot (CI run on b392852). Fix: iref ramps with the supply over 10 us, and start-up reads 667, 957 and 496 us (CI run on 93cbc55). The mirrors' own testbench had the same fault (Bias mirrors and amplifier, Mirrors' settling read from biased mirrors).
 - **Start-up testbench read no operating point.** Vectors made after `op` are not reachable by name once `tran` has made a new plot. Fix: the operating-point values are kept as control variables.
 - **Threshold 0.1 to 0.4 mV higher from a fresh operating point.** Stepped from an operating point at the calibrated code, with static sources in place of the logic, the threshold read 2.60 to 3.50 mV over 20 samples at tt, against 2.50 to 3.20 mV when stepped straight after the search. The circuit's state was not the cause: after a change of code, amp_out and ref_in came within 20 uV of the held operating point by 43 us (scratch runs of sample 4 at tt). The cause was numerical. The logic's bridges on the clock and on the comparator output put breakpoints into the record, and with them the simulated comparator decided 0.3 mV (input referred) away from the record without them. With reltol=1e-5 both records gave 2.70 mV, as did the record with the bridges at reltol=1e-4, and a record without the bridges gave 2.60 mV with a 2 ns time-step limit. Fix: the logic sits idle in every threshold run, its trim outputs on unused nodes where static sources hold a code, so every record has the same breakpoints. The threshold stepped from the held operating point then agreed with the one stepped straight after the search within 1 uV in samples 1 to 4 at tt (signoff sim of 2026-12-25, before the second calibrating staircase was dropped for run time). Between the tighter settings the threshold still moved by 0.1 mV, one step of the staircase, which is the resolution to read these figures with.
 - **Staircase threshold biased low by its own history.** Each balanced pulse of the staircase left charge on gn, because the pseudo-resistor conducts far more while amp_out is below its quiescent level than above it, and the charge of the earlier steps lowered the step that flipped the comparator. Single trials from the operating point flipped 0.10 to 0.50 mV above the staircase's threshold in the samples tried (doc/records/threshold_search.md). A first successive-approximation search with seven balanced trials in one record still read up to 0.35 mV low. Fix: every trial of the search is a transient of its own from the operating point at the code under test.
