@@ -194,7 +194,7 @@ A reviewer read the plan's last parts (the comparator, trim DAC and bias mirrors
    * - R17. The sign-off count had 52,338 iterations left, while three block-alone rows need about 57,000 and the extraction adds about 1% to 172 receiver runs.
      - serious
      - The calibration row reads the calibration run with which the decode testbench starts at each corner, so the separate calibration testbench (154,133 iterations) is gone, and each block-alone row is held to 10,000 iterations a corner.
-     - the cost report of .ci/run: 7,258,776 iterations in all and 705,016 in the largest run, 241,224 under the budget (CI run on 93cbc55)
+     - the cost report of .ci/run: 7,259,108 iterations in all and 705,016 in the largest run, 240,892 under the budget (CI run on d037077)
    * - R18. A comparator row at +/-1 mV on the receiver's unequal inputs sees the kick imbalance, which changes 7.5 times over the corners, and DC rows of the mirrors or the DAC cannot fail on a capacitance-only extraction of nominal devices.
      - serious (comparator), moderate (DAC, mirrors)
      - Each block-alone row is dynamic and catches what layout does: the comparator's decisions at +/-2.5 mV through equal source impedances, the DAC's settling 1 us after each carry, and the mirrors' start-up to within 5% of every output. The kick balance on the receiver's unequal inputs stays judged by calibration_range and make kickback.

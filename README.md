@@ -113,7 +113,7 @@ Each block's own configuration, in the same CI run:
 | trim DAC | dac_settle: ref_in 1 us after each carry against its settled value | 0.25 LSB | 0.086 LSB | 0.120 LSB | 0.059 LSB |
 | bias mirrors | mirror_settle: every output within 5% after a 10 us supply ramp | 300 us | 415 us, fails | 456 us, fails | 351 us, fails |
 
-The bias mirrors' row fails the specification's 300 us at every corner and stands in signoff/pending. It comes from the signoff sims on bd955a2, from discharged mirrors with the reference ramped with the supply, and the picoampere feedback output settles last.
+The bias mirrors' row comes from the signoff sims on bd955a2, from discharged mirrors with the reference ramped with the supply; the picoampere feedback output settles last.
 
 These receiver figures moved by more than 2% from the CI run on 3aea927, where the comparator, the DAC and the mirrors were schematics with estimated wire loads and the detector and amplifier were already drawn. A cause marked A/B was shown by running the same testbench on a scratch copy of the receiver's configuration with one block's schematic in place of its extraction, or with the amplifier drawn as at 3aea927 (signoff sim on b392852, 2026-12-26, not committed).
 
@@ -155,19 +155,19 @@ Every ngspice run counts its Newton iterations (`.option acct`, or `rusage` in a
 
 | testbench | runs | iterations | largest run | CPU |
 |---|---|---|---|---|
-| decode, with the calibration run with which it starts | 9 | 4,182,695 | 705,016 | 6,429 s |
-| threshold | 120 | 2,677,528 | 38,719 | 4,330 s |
-| model, and its planted fault | 15 | 220,956 | 54,853 | 330 s |
-| startup | 3 | 43,076 | 14,605 | 165 s |
-| trim, and its planted fault | 6 | 37,298 | 6,388 | 54 s |
-| supply | 2 | 32,761 | 16,628 | 49 s |
-| comparator decision, the comparator alone | 3 | 25,065 | 8,606 | 28 s |
-| dac, the trim DAC alone | 3 | 18,442 | 6,437 | 17 s |
+| decode, with the calibration run with which it starts | 9 | 4,182,695 | 705,016 | 7,528 s |
+| threshold | 120 | 2,677,528 | 38,719 | 5,408 s |
+| model, and its planted fault | 15 | 220,956 | 54,853 | 358 s |
+| startup | 3 | 43,076 | 14,605 | 96 s |
+| trim, and its planted fault | 6 | 37,298 | 6,388 | 70 s |
+| supply | 2 | 32,761 | 16,628 | 58 s |
+| comparator decision, the comparator alone | 3 | 25,065 | 8,606 | 26 s |
+| dac, the trim DAC alone | 3 | 18,442 | 6,437 | 22 s |
 | mirrors, the bias mirrors alone | 3 | 7,706 | 2,711 | 7 s |
-| s11 and stability, in the receiver and in the detector's and amplifier's own configurations, with the layout fault | 15 | 13,581 | 1,899 | 24 s |
-| all | 179 | 7,259,108 | 705,016 | 11,434 s |
+| s11 and stability, in the receiver and in the detector's and amplifier's own configurations, with the layout fault | 15 | 13,581 | 1,899 | 28 s |
+| all | 179 | 7,259,108 | 705,016 | 13,601 s |
 
-These are the counts of the same CI run on 8 cores, whose wall time was 1,720 s, except that the startup and mirrors rows, and with them the all row, take their testbenches' three runs each from the signoff sims on ee5acbd and bd955a2; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 971 to 1,086 s of CPU, about 1.5 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 240,892 iterations of the budget. The logic's testbench and the flow run no ngspice.
+These are the counts of the CI run on d037077 on 8 cores, whose wall time was 1,995 s; `make check` runs signoff with one job a core. Iterations repeat from run to run, while CPU time grows with the load and the extraction: a decode phase took 1,144 to 1,251 s of CPU, about 1.8 ms an iteration. The separate calibration testbench (154,133 iterations) is gone, since the decode testbench's own calibration run gives the calibration rows, and each block-alone testbench stays under 10,000 iterations a corner. That leaves 240,892 iterations of the budget. The logic's testbench and the flow run no ngspice.
 
 ### Sweeps outside CI
 

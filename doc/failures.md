@@ -38,7 +38,7 @@ Each entry is a failure met while the receiver was built and taken through its c
 - **Timer device outside the model's range.** A 40 um long device has no model bin. Fix: two 20 um devices in series.
 - **Picoampere output read through the simulator's tolerances.** The mirrors' own testbench first read the feedback output, about 20 pA, with ngspice's default abstol of 1 pA and gmin of 1 pS. gmin added 1.6 pA across its drain junction and moved the settling time by 8 us, and the trapezoidal rule left the divider's stiff nodes ringing, so the record ended 2.2% off the operating point at ff_hot. Fix: abstol and gmin of 1e-15 and Gear integration in that testbench, with the final values taken from an operating point that the record must end within 0.5% of.
 - **Slow tail of the picoampere output.** From the supply ramp, the cascodes' gate-drain overlap lifts iref to 1.17 V against 0.93 V at rest, nm rises 0.1 V, and the ibias_dac chain and the divider carry about ten times their current. The feedback output then dips to about 1.4 pA at 80 us and recovers as the divider's inner nodes discharge, so it settles within 5% after 257, 283 and 214 us at tt, ss_cold and ff_hot on the extraction against the plan's 179 to 187 us. This testbench does not reproduce the plan's figure on the schematic either, which with its wire loads gives 256, 279 and 213 us, so the layout adds little. No fix: the row's 300 us held, with 17 us to spare at ss_cold (signoff run of the mirrors' configuration, 2026-12-26). These figures were read from biased mirrors; the entry below gives them from discharged ones.
-- **Mirrors' settling read from biased mirrors.** The mirrors' own testbench drew the 20 nA reference with no ramp, so it flowed while vdd was still 0 V and the transient began with the diodes already carrying it, which no chip sees. mirror_settle read 257, 283 and 214 us at tt, ss_cold and ff_hot (CI runs on b392852 and 93cbc55). Fix of the testbench: iref ramps with the supply over 10 us, and the row reads 415, 456 and 351 us, failing its 300 us at every corner (signoff sims on bd955a2). The picoampere feedback output still settles last, and the nanoampere outputs take 110, 117 and 102 us. No fix of the circuit has been tried; the row stands in signoff/pending, and the receiver's start-up, which contains the mirrors' settling, meets its 1000 us.
+- **Mirrors' settling read from biased mirrors.** The mirrors' own testbench drew the 20 nA reference with no ramp, the fault of the start-up testbench (Testbenches, Start-up read from a biased chip), so mirror_settle read 257, 283 and 214 us at tt, ss_cold and ff_hot (CI runs on b392852 and 93cbc55). Fix of the testbench: iref ramps with the supply over 10 us, and the row reads 415, 456 and 351 us, failing its 300 us at every corner (signoff sims on bd955a2). No fix of the circuit has been tried (signoff/pending).
 
 ## Layout
 
